@@ -1,0 +1,85 @@
+SCOLA hold: background offset calibration from the zero state, 400 ns hold and residual offset
+.include circuits/cmp_core.spice
+
+.param vos_inject=0
+.param tbit=15.38n
+.param raw_span=0.08 res_span=0.004 gain_input=0.01 gain_low=0.001 gain_high=0.009
+
+* supplies and reference
+vdd avdd_src 0 {vdd}
+rdd avdd avdd_src 1
+vrf vref_src 0 {vref}
+rrf vref vref_src 10
+
+* input: common mode, injected offset, then the ramps
+* Every step of the input falls a quarter cycle before a clock edge, after both
+* comparators have been captured, so that each firing sees a settled input.
+vcm cm 0 {vcm}
+vip1 ip1 cm {vos_inject/2}
+vin1 in1 cm {-vos_inject/2}
+vip2 ip2 ip1 pwl(0 {-raw_span/4} {7.75*tbit} {-raw_span/4} {127.75*tbit} {raw_span/4} {127.75*tbit+0.1n} 0
++ {553.75*tbit} 0 {553.75*tbit+0.1n} {-res_span/4} {673.75*tbit} {res_span/4} {673.75*tbit+0.1n} {gain_input/2}
++ {689.75*tbit} {gain_input/2} {689.75*tbit+0.1n} {gain_low/2} {769.75*tbit} {gain_high/2})
+vin2 in2 in1 pwl(0 {raw_span/4} {7.75*tbit} {raw_span/4} {127.75*tbit} {-raw_span/4} {127.75*tbit+0.1n} 0
++ {553.75*tbit} 0 {553.75*tbit+0.1n} {res_span/4} {673.75*tbit} {-res_span/4} {673.75*tbit+0.1n} {-gain_input/2}
++ {689.75*tbit} {-gain_input/2} {689.75*tbit+0.1n} {-gain_low/2} {769.75*tbit} {-gain_high/2})
+rip top_p ip2 50
+rin top_n in2 50
+
+* comparator clocks, A on even cycles and B on odd ones
+vca clk_a_src 0 pulse(0 {vdd} 0 0.1n 0.1n {tbit-0.1n} {2*tbit})
+vcb clk_b_src 0 pulse(0 {vdd} {tbit} 0.1n 0.1n {tbit-0.1n} {2*tbit})
+rca clk_a clk_a_src 50
+rcb clk_b clk_b_src 50
+
+* pump pulses, 200 updates each, then 10 forced coarse updates for the gain check
+vpa1 pa_mid 0 pulse(0 {vdd} {128.5*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} 200)
+vpa2 pump_a_src pa_mid pulse(0 {vdd} {674.5*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} 10)
+vpb1 pb_mid 0 pulse(0 {vdd} {129.5*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} 200)
+vpb2 pump_b_src pb_mid pulse(0 {vdd} {675.5*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} 10)
+rpa pump_a pump_a_src 50
+rpb pump_b pump_b_src 50
+
+* coarse step for the first 80 updates of each comparator and for the gain check
+vka coarse_a_src 0 pwl(0 {vdd} {287.25*tbit} {vdd} {287.25*tbit+0.1n} 0 {673.25*tbit} 0 {673.25*tbit+0.1n} {vdd})
+vkb coarse_b_src 0 pwl(0 {vdd} {288.25*tbit} {vdd} {288.25*tbit+0.1n} 0 {673.25*tbit} 0 {673.25*tbit+0.1n} {vdd})
+rka coarse_a coarse_a_src 50
+rkb coarse_b coarse_b_src 50
+
+* reset for eight cycles, released on a clock edge
+vrs rst_n_src 0 pwl(0 0 {8*tbit} 0 {8*tbit+0.1n} {vdd})
+rrs rst_n rst_n_src 50
+
+* phase marker
+* 0 reset, 1 raw ramp, 2 coarse updates, 3 fine updates, 4 hold,
+* 5 residual ramp, 6 forced coarse updates, 7 gain ramp
+vph phase 0 pwl(0 0 {8*tbit} 0 {8*tbit+1p} 1 {128*tbit} 1 {128*tbit+1p} 2 {288*tbit} 2 {288*tbit+1p} 3
++ {528*tbit} 3 {528*tbit+1p} 4 {554*tbit} 4 {554*tbit+1p} 5 {674*tbit} 5 {674*tbit+1p} 6
++ {690*tbit} 6 {690*tbit+1p} 7)
+rph phase 0 1meg
+
+xcore top_p top_n clk_a clk_b pump_a pump_b coarse_a coarse_b rst_n cmp_a cmp_b vref avdd 0 cmp_core
+
+* capture flip-flop inputs
+xla1p la cmp_a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xla1n la cmp_a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlb1p lb cmp_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlb1n lb cmp_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* calibration nodes start at ground
+.ic v(xcore.calp_a)=0 v(xcore.caln_a)=0 v(xcore.calp_b)=0 v(xcore.caln_b)=0
+
+* A sub-millivolt decision needs tighter tolerances than the default: at
+* reltol=1e-3 the ss_cold residual read 1.3 mV where 1e-4 reads 0.03 mV
+.options method=gear interp reltol=1e-4
+.save v(phase) v(ip1) v(ip2) v(in1) v(in2) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b)
++ v(xcore.calp_a) v(xcore.caln_a) v(xcore.calp_b) v(xcore.caln_b)
+
+.control
+set num_threads=1
+let tstop = 770*15.38e-9
+tran 0.25n $&tstop
+wrdata hold.txt v(phase) v(ip2)-v(ip1)-v(in2)+v(in1) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b)
++ v(xcore.calp_a)-v(xcore.caln_a) v(xcore.calp_b)-v(xcore.caln_b)
+.endc
+.end
