@@ -10,7 +10,9 @@ xn1 mid1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * second stage, sized per half for about 100 ps into the output gates
 xp2 mid2 mid1 dvdd dvdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={0.29*wp2} as={0.29*wp2} pd={2*wp2+0.58} ps={2*wp2+0.58}
 xn2 mid2 mid1 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*wn2+0.58} ps={2*wn2+0.58}
-* output stage from vref; PMOS at 7.6 kohm um and NMOS at 1.35 kohm um (ss_hot, triode)
+* output stage from vref; PMOS at 7.6 kohm um and NMOS at 1.35 kohm um (ss_hot, triode).
+* The PMOS is 1.5 times that width, for ss_cold, where its 1.2 V of gate drive is
+* weakest (driver_settle bench: 3.6 ns there, 2.3 ns at ss_hot).
 xp3 out mid2 vref vref sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends dac_driver_slice
@@ -19,23 +21,23 @@ xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29
 + bh8 bh7 bh6 bh5 bh4 bh3 bh2 bh1 bh0 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 vref dvdd vss
 
 * halves of 256 units: about 1.1 pF effective at cap high, 300 ohm each way
-xh8 dh8 bh8 vref dvdd vss dac_driver_slice wn=4.5 wp=26 wn2=1.5 wp2=3
-xl8 dl8 bl8 vref dvdd vss dac_driver_slice wn=4.5 wp=26 wn2=1.5 wp2=3
+xh8 dh8 bh8 vref dvdd vss dac_driver_slice wn=4.5 wp=39 wn2=2 wp2=4.5
+xl8 dl8 bl8 vref dvdd vss dac_driver_slice wn=4.5 wp=39 wn2=2 wp2=4.5
 * 128 units
-xh7 dh7 bh7 vref dvdd vss dac_driver_slice wn=2.25 wp=13 wn2=0.84 wp2=1.68
-xl7 dl7 bl7 vref dvdd vss dac_driver_slice wn=2.25 wp=13 wn2=0.84 wp2=1.68
+xh7 dh7 bh7 vref dvdd vss dac_driver_slice wn=2.25 wp=19.5 wn2=1.1 wp2=2.2
+xl7 dl7 bl7 vref dvdd vss dac_driver_slice wn=2.25 wp=19.5 wn2=1.1 wp2=2.2
 * 64 units
-xh6 dh6 bh6 vref dvdd vss dac_driver_slice wn=1.2 wp=6.5 wn2=0.42 wp2=0.84
-xl6 dl6 bl6 vref dvdd vss dac_driver_slice wn=1.2 wp=6.5 wn2=0.42 wp2=0.84
+xh6 dh6 bh6 vref dvdd vss dac_driver_slice wn=1.2 wp=9.75 wn2=0.55 wp2=1.1
+xl6 dl6 bl6 vref dvdd vss dac_driver_slice wn=1.2 wp=9.75 wn2=0.55 wp2=1.1
 * 32 units
-xh5 dh5 bh5 vref dvdd vss dac_driver_slice wn=0.6 wp=3.3
-xl5 dl5 bl5 vref dvdd vss dac_driver_slice wn=0.6 wp=3.3
+xh5 dh5 bh5 vref dvdd vss dac_driver_slice wn=0.6 wp=5
+xl5 dl5 bl5 vref dvdd vss dac_driver_slice wn=0.6 wp=5
 * 16 units
-xh4 dh4 bh4 vref dvdd vss dac_driver_slice wn=0.42 wp=1.7
-xl4 dl4 bl4 vref dvdd vss dac_driver_slice wn=0.42 wp=1.7
+xh4 dh4 bh4 vref dvdd vss dac_driver_slice wn=0.42 wp=2.5
+xl4 dl4 bl4 vref dvdd vss dac_driver_slice wn=0.42 wp=2.5
 * 8 units
-xh3 dh3 bh3 vref dvdd vss dac_driver_slice wn=0.42 wp=0.84
-xl3 dl3 bl3 vref dvdd vss dac_driver_slice wn=0.42 wp=0.84
+xh3 dh3 bh3 vref dvdd vss dac_driver_slice wn=0.42 wp=1.26
+xl3 dl3 bl3 vref dvdd vss dac_driver_slice wn=0.42 wp=1.26
 * 4, 2 and 1 units at minimum size
 xh2 dh2 bh2 vref dvdd vss dac_driver_slice
 xl2 dl2 bl2 vref dvdd vss dac_driver_slice

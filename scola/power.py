@@ -17,7 +17,9 @@ def average_power(time, pairs, start, stop):
         raise ValueError("the window must have start before stop")
     if start < time[0] or stop > time[-1]:
         raise ValueError(f"window {start}..{stop} lies outside the run {time[0]}..{time[-1]}")
-    grid = np.linspace(start, stop, 20001)
+    # Integrate on the solver's own points so that no narrow current spike falls between samples
+    inside = time[(time > start) & (time < stop)]
+    grid = np.concatenate([[start], inside, [stop]])
     total = np.zeros_like(grid)
     for voltage, current in pairs:
         total += np.interp(grid, time, voltage) * -np.interp(grid, time, current)

@@ -1,0 +1,102 @@
+"""Calibrated state of the comparator core"""
+
+from pathlib import Path
+
+import numpy as np
+
+from scola.kit import run_ngspice
+from scola.waveforms import read_wrdata
+
+PERIOD = 15.38e-9
+RESET_CYCLES = 8
+UPDATES = 200
+COARSE_UPDATES = 80
+NODES = ["calp_a", "caln_a", "calp_b", "caln_b"]
+
+
+def calibration_deck(header, netlist, root, vdd, vcm, updates=UPDATES):
+    """Deck of cmp_core on a zero input: reset, then the updates of both comparators at the bit clock."""
+    stop = (RESET_CYCLES + 2 * updates + 2) * PERIOD
+    first_a = RESET_CYCLES * PERIOD
+    first_b = first_a + PERIOD
+    coarse_end = first_a + 2 * COARSE_UPDATES * PERIOD - 0.25 * PERIOD
+    edge = 100e-12
+    width = PERIOD / 2 - edge
+
+    def pulses(name, delay, period_width, count=0):
+        repeat = f" {count}" if count else ""
+        return (f"v{name} {name}_source 0 pulse(0 {vdd} {delay:.6g} {edge:.6g} {edge:.6g} "
+                f"{period_width:.6g} {2 * PERIOD:.6g}{repeat})")
+
+    lines = [
+        "SCOLA comparator core calibration from reset",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/circuits/cmp_core.spice",
+        "",
+        "* supplies through 1 ohm, reference through 10 ohm",
+        f"vavdd avdd_source 0 {vdd}",
+        "ravdd avdd_source avdd 1",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source vref 10",
+        "",
+        "* both inputs at the common mode through 50 ohm",
+        f"vcm cm 0 {vcm}",
+        "rtop_p cm top_p 50",
+        "rtop_n cm top_n 50",
+        "",
+        "* comparator clocks, A on even cycles and B on odd ones",
+        pulses("clk_a", first_a, PERIOD - edge),
+        pulses("clk_b", first_b, PERIOD - edge),
+        "",
+        "* pump steps in the second half of each firing",
+        pulses("pump_a", first_a + PERIOD / 2, width, updates),
+        pulses("pump_b", first_b + PERIOD / 2, width, updates),
+        "",
+        "* coarse steps for the first updates, reset released on a clock edge",
+        f"vcoarse coarse_source 0 pwl(0 {vdd} {coarse_end:.6g} {vdd} {coarse_end + edge:.6g} 0)",
+        f"vrst rst_source 0 pwl(0 0 {first_a - PERIOD:.6g} 0 {first_a - PERIOD + edge:.6g} {vdd})",
+    ]
+    for name, source in (("clk_a", "clk_a"), ("clk_b", "clk_b"), ("pump_a", "pump_a"), ("pump_b", "pump_b"),
+                         ("coarse_a", "coarse"), ("coarse_b", "coarse"), ("rst_n", "rst")):
+        lines.append(f"r{name} {source}_source {name} 50")
+    lines += [
+        "",
+        "xcore top_p top_n clk_a clk_b pump_a pump_b coarse_a coarse_b rst_n cmp_a cmp_b vref avdd 0 cmp_core",
+        "",
+        "* calibration nodes start at ground",
+        ".ic " + " ".join(f"v(xcore.{node})=0" for node in NODES),
+        "",
+        "* sub-millivolt decisions need tighter tolerances than the default",
+        ".options reltol=1e-4",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v(xcore.{node})" for node in NODES),
+        f"tran 100p {stop:.6g}",
+        "wrdata calibration.txt " + " ".join(f"v(xcore.{node})" for node in NODES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_state(path):
+    """Final voltage of each calibration node."""
+    _, vectors = read_wrdata(path, NODES)
+    return {node: float(vectors[node][-1]) for node in NODES}
+
+
+def calibrate(run_dir, header, netlist, root, vdd, vcm):
+    """Run the calibration deck in run_dir and return the calibrated node voltages."""
+    run_dir = Path(run_dir)
+    deck_path = run_dir / "calibration.sp"
+    deck_path.write_text(calibration_deck(header, netlist, root, vdd, vcm))
+    print(f"calibrate: running {deck_path}", flush=True)
+    run_ngspice(deck_path, run_dir / "calibration.log", timeout=1800)
+    state = read_state(run_dir / "calibration.txt")
+    if not all(np.isfinite(value) and 0 < value < vdd for value in state.values()):
+        raise RuntimeError(f"calibration nodes out of range: {state}")
+    for node, value in state.items():
+        print(f"calibrate: {node} {value:.5f} V")
+    return state

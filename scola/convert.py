@@ -1,0 +1,186 @@
+"""Eight DC levels through the whole converter"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from scola.calibrate import calibrate
+from scola.kit import run_ngspice
+from scola.linearity import code_error_lsb, gain_error_pct
+from scola.waveforms import read_wrdata
+
+PERIOD = 15.38e-9
+CYCLES = 13
+LEVELS_V = np.linspace(-1.1, 1.1, 8)
+RESET_CYCLES = 8.25
+WARMUP_CONVERSIONS = 1
+COSIM = Path("build/rtl/sar_logic_cosim.so")
+
+# Controller ports in the order of the cosim vectors, most significant bit first
+INPUTS = ["cmp_b", "cmp_a", "rst_n", "clk"]
+DAC_BITS = [f"{side}_{half}{bit}" for side, half in (("dn", "l"), ("dn", "h"), ("dp", "l"), ("dp", "h"))
+            for bit in range(8, -1, -1)]
+OUTPUTS = (["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + DAC_BITS
+           + ["coarse_b", "coarse_a", "pump_b", "pump_a", "clk_b", "clk_a", "short", "sample"])
+TO_ANALOG = ["sample", "short", "clk_a", "clk_b", "pump_a", "pump_b", "coarse_a", "coarse_b"] + DAC_BITS
+OBSERVED = ["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + ["sample"]
+
+
+def conversion_start(index):
+    """Time at which conversion index opens, counted from the first conversion after reset."""
+    # The reset synchroniser takes two rising edges, and the third opens cycle 0.
+    first = (np.ceil(RESET_CYCLES) + 2) * PERIOD
+    return first + index * CYCLES * PERIOD
+
+
+def input_levels():
+    """Differential level of every conversion, the warm-up ones at the first level."""
+    return np.concatenate([np.full(WARMUP_CONVERSIONS, LEVELS_V[0]), LEVELS_V])
+
+
+def input_pwl(sign, vcm, levels):
+    """PWL text of one input: each level is applied 4 T into the conversion before its own."""
+    points = []
+    for index, level in enumerate(levels):
+        value = vcm + sign * level / 2
+        if index == 0:
+            points.append((0.0, value))
+            continue
+        edge = conversion_start(index - 1) + 4 * PERIOD
+        points.append((edge, points[-1][1]))
+        points.append((edge + 100e-12, value))
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def deck(header, netlist, root, vdd, vcm, state, levels, probes=()):
+    """Converter deck text for one conversion a level, the calibration nodes preloaded with state."""
+    stop = conversion_start(len(levels)) + PERIOD
+    saved = " ".join(f"v({n}_obs)" for n in OBSERVED) + " v(vin_p) v(vin_n) " + " ".join(probes)
+    lines = [
+        "SCOLA conversion of eight DC levels",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/circuits/cmp_core.spice",
+        f".include {root}/circuits/scola_analog.spice",
+        "",
+        "* supplies through 1 ohm, reference through 10 ohm",
+        f"vavdd avdd_source 0 {vdd}",
+        "ravdd avdd_source avdd 1",
+        f"vdvdd dvdd_source 0 {vdd}",
+        "rdvdd dvdd_source dvdd 1",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source vref 10",
+        "",
+        "* clock, reset and inputs through 50 ohm",
+        f"vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})",
+        "rclk clk_source clk 50",
+        f"vrst rst_source 0 pwl(0 0 {RESET_CYCLES * PERIOD:.6g} 0 {RESET_CYCLES * PERIOD + 100e-12:.6g} {vdd})",
+        "rrst rst_source rst_n 50",
+        "",
+        "* the core's own reset stays released, so that the preloaded calibration holds",
+        f"vrst_core rst_core_source 0 {vdd}",
+        "rrst_core rst_core_source rst_core 50",
+        f"vinp vin_p_source 0 pwl({input_pwl(+1, vcm, levels)})",
+        "rinp vin_p_source vin_p 50",
+        f"vinn vin_n_source 0 pwl({input_pwl(-1, vcm, levels)})",
+        "rinn vin_n_source vin_n 50",
+        "",
+        "xdut vin_p vin_n rst_core " + " ".join(f"{name}_i" for name in TO_ANALOG[:8]) + " "
+        + " ".join(f"{name}_i" for name in _scola_dac_order()) + " cmp_a cmp_b vref avdd dvdd 0 scola_analog",
+        "",
+        "* controller in Verilator",
+        "abridge_in [" + " ".join(INPUTS) + "] [" + " ".join(f"{n}_d" for n in INPUTS) + "] bridge_in",
+        f".model bridge_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p)",
+        "acontroller [" + " ".join(f"{n}_d" for n in INPUTS) + "] [" + " ".join(f"{n}_d" for n in OUTPUTS)
+        + "] controller",
+        f".model controller d_cosim(simulation=\"{root / COSIM}\" delay=100p)",
+        "abridge_out [" + " ".join(f"{n}_d" for n in TO_ANALOG) + "] ["
+        + " ".join(f"{n}_o" for n in TO_ANALOG) + "] bridge_out",
+        "abridge_obs [" + " ".join(f"{n}_d" for n in OBSERVED) + "] ["
+        + " ".join(f"{n}_obs" for n in OBSERVED) + "] bridge_out",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+        "",
+        "* controller outputs into the analog inputs, about a kit cell's drive",
+    ]
+    lines += [f"rout_{n} {n}_o {n}_i 500" for n in TO_ANALOG]
+    lines += [
+        "",
+        "* calibrated state from the core's own calibration run",
+        ".ic " + " ".join(f"v(xdut.xcore.{node})={value:.6f}" for node, value in state.items()),
+        "",
+        "* sub-millivolt decisions need tighter tolerances than the default",
+        ".options reltol=1e-4",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + saved,
+        f"tran 100p {stop:.6g}",
+        "wrdata codes.txt " + saved,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _scola_dac_order():
+    """DAC control pins of scola_analog in its port order."""
+    return [f"{side}_{half}{bit}" for side, half in (("dp", "h"), ("dp", "l"), ("dn", "h"), ("dn", "l"))
+            for bit in range(8, -1, -1)]
+
+
+def read_codes(path, vdd, probes=()):
+    """Return each conversion's code, its sampling instant and the waveforms of the observed outputs."""
+    names = OBSERVED + ["vin_p", "vin_n"] + list(probes)
+    time, vectors = read_wrdata(path, names)
+    half = vdd / 2
+    valid = vectors["valid"] > half
+    rises = np.flatnonzero(~valid[:-1] & valid[1:]) + 1
+    falls = np.flatnonzero(valid[:-1] & ~valid[1:]) + 1
+    codes = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise ValueError("a valid pulse does not end before the run does")
+        middle = time[rise] + (time[later[0]] - time[rise]) / 2
+        bits = [np.interp(middle, time, vectors[f"data{bit}"]) > half for bit in range(9, -1, -1)]
+        codes.append(int("".join("1" if bit else "0" for bit in bits), 2))
+    sample = vectors["sample"] > half
+    instants = time[np.flatnonzero(sample[:-1] & ~sample[1:]) + 1]
+    return np.array(codes), instants, time, vectors
+
+
+def main():
+    root = Path.cwd()
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
+    if not (root / COSIM).is_file():
+        raise FileNotFoundError(f"{COSIM} is missing: run make cosim first")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    state = calibrate(run_dir, header, netlist, root, vdd, vcm)
+    deck_path = run_dir / "convert.sp"
+    levels = input_levels()
+    deck_path.write_text(deck(header, netlist, root, vdd, vcm, state, levels))
+    print(f"convert: running {deck_path}", flush=True)
+    run_ngspice(deck_path, run_dir / "convert.log", timeout=1800)
+
+    codes, instants, _, _ = read_codes(run_dir / "codes.txt", vdd)
+    if len(codes) != len(levels):
+        raise RuntimeError(f"expected {len(levels)} conversions, found {len(codes)} valid pulses")
+    edges = [conversion_start(i) + 4 * PERIOD for i in range(len(levels))]
+    for instant in instants[: len(levels)]:
+        if min(abs(instant - edge) for edge in edges) < 20e-9:
+            raise RuntimeError(f"sampling instant {instant:.4g} s lies within 20 ns of an input step")
+
+    codes = codes[WARMUP_CONVERSIONS:]
+    print("convert: level_v  code")
+    for level, code in zip(LEVELS_V, codes):
+        print(f"convert: {level:+.4f}  {code}")
+    print(f"code_error_lsb = {code_error_lsb(LEVELS_V, codes):.3f}")
+    print(f"gain_error_pct = {gain_error_pct(LEVELS_V, codes):.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+"""Offset updates inside the whole converter"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from scola.calibrate import calibrate
+from scola.convert import COSIM, CYCLES, PERIOD, conversion_start, deck, read_codes
+from scola.kit import run_ngspice
+
+# A DC level off a code boundary leaves a residue on the plates when the short closes
+LEVEL_V = 0.37
+CONVERSIONS = 13
+# Calibration-node difference added to each comparator's calibrated state, about 5 mV at the input
+SHIFT_V = 0.02
+PROBES = ["v(xdut.xcore.calp_a)", "v(xdut.xcore.caln_a)", "v(xdut.xcore.calp_b)", "v(xdut.xcore.caln_b)"]
+
+
+def shifted(state):
+    """Calibrated state moved off its balance, A up and B down."""
+    start = dict(state)
+    start["calp_a"] += SHIFT_V / 2
+    start["caln_a"] -= SHIFT_V / 2
+    start["calp_b"] -= SHIFT_V / 2
+    start["caln_b"] += SHIFT_V / 2
+    return start
+
+
+def distances(time, difference, balance, comparator):
+    """Distance of the calibration difference from its balance before the first update and after each one."""
+    first = 0 if comparator == "a" else 1
+    points = [conversion_start(first) + 12 * PERIOD]
+    points += [conversion_start(index) + (CYCLES + 0.5) * PERIOD for index in range(first, CONVERSIONS, 2)]
+    if points[-1] > time[-1]:
+        raise ValueError("the run ends before the last update")
+    return np.abs(np.interp(points, time, difference) - balance)
+
+
+def judge(steps):
+    """Count the updates that moved away from the balance and the share of the distance left."""
+    steps = np.asarray(steps, dtype=float)
+    if len(steps) < 2 or steps[0] <= 0:
+        raise ValueError("need a nonzero starting distance and at least one update")
+    against = int(np.sum(np.diff(steps) > 0))
+    return against, float(100 * steps[-1] / steps[0])
+
+
+def main():
+    root = Path.cwd()
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
+    if not (root / COSIM).is_file():
+        raise FileNotFoundError(f"{COSIM} is missing: run make cosim first")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # Find the balance, then start the converter off it
+    state = calibrate(run_dir, header, netlist, root, vdd, vcm)
+    deck_path = run_dir / "loop.sp"
+    levels = np.full(CONVERSIONS, LEVEL_V)
+    deck_path.write_text(deck(header, netlist, root, vdd, vcm, shifted(state), levels, PROBES))
+    print(f"loop: running {deck_path}", flush=True)
+    run_ngspice(deck_path, run_dir / "loop.log", timeout=1800)
+
+    # Judge each comparator's updates
+    names = ["calp_a", "caln_a", "calp_b", "caln_b"]
+    codes, _, time, vectors = read_codes(run_dir / "codes.txt", vdd, names)
+    print(f"loop: codes {' '.join(str(code) for code in codes)}")
+    worst_against, worst_left = 0, 0.0
+    for comparator in ("a", "b"):
+        difference = vectors[f"calp_{comparator}"] - vectors[f"caln_{comparator}"]
+        balance = state[f"calp_{comparator}"] - state[f"caln_{comparator}"]
+        steps = distances(time, difference, balance, comparator)
+        print(f"loop: {comparator} distance from balance, mV: " + " ".join(f"{1e3 * s:.2f}" for s in steps))
+        against, left = judge(steps)
+        worst_against = max(worst_against, against)
+        worst_left = max(worst_left, left)
+    print(f"loop_updates_against = {worst_against}")
+    print(f"loop_offset_left_pct = {worst_left:.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
