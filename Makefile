@@ -26,8 +26,10 @@ convert: setup cosim
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every check of the project
-check: setup all test logic-test signoff-run pending
+# Every check of the project; the open items are printed whatever the verdict
+check: setup all test logic-test
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 signoff-run:
 	$(SIGNOFF) run $(CONFIG)

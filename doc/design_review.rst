@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each fault below was
+shown with a concrete failing case and fixed in the plan. The last column names the run that
+covers it in this project, or says plainly that nothing covers it yet. Rows of the project's own
+configuration are in ``signoff/scola.toml`` and run in CI with ``signoff run``.
+
+Faults found in the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The pump moved the calibration nodes in the direction of the decision. With the calibration
+       pair in parallel with the main pair, a +2 mV offset grows by one step each update, to about
+       27 mV after 200 updates.
+     - fatal to residual offset
+     - The update is defined by its effect: a decision that top_p is higher moves the pair so that
+       the next zero-input decision leans toward top_n.
+     - Rows ``cal_inject_pos`` and ``cal_inject_neg``: the hold bench with +22 mV and -22 mV injected
+       through the input sources, residual within 0.5 mV.
+   * - DR2
+     - Starting at ground, the lvt calibration pair is off, so 200 updates cannot lift the nodes far
+       enough and the residual equals the raw offset.
+     - fatal to residual offset
+     - While rst_n is low the pump drives both nodes to one level from vref. Updates count from
+       reset release.
+     - The hold bench starts with its calibration nodes at ground and goes through the core's own
+       reset, at every corner including ss_cold (rows ``residual_offset`` and ``offset_difference``).
+   * - DR3
+     - Top-plate sampling divides DAC steps by 1 + Cp/Carray. With 120 fF the codes move 10 to 16 LSB
+       between corners, the model misses its agreement row and levels at +-1.2 V clip.
+     - fatal to model agreement
+     - Cp at most 100 fF per side. The model reads the attenuation per corner from a short cdac run.
+       The eight levels lie within +-1.1 V and gain error is reported.
+     - Row ``top_parasitic`` (top_load bench at every corner) and the convert bench's levels and
+       gain error. The model does not exist yet, so model agreement is not covered.
+   * - DR4
+     - The error budget left out the dither of the sign-sign loop and took the offset difference as
+       uniform. At the row limits the total is 56.97 dB.
+     - fatal to SNDR at the limits
+     - Budget lines for both, with design targets that give 58.1 dB.
+     - Not covered yet: the model bench that runs each sign-sign loop with noise is not built.
+   * - DR5
+     - No single step gives both range and residual. At 0.1 mV, 200 updates reach only 20 mV.
+     - fatal for large offsets
+     - A coarse step of about 0.5 mV for each comparator's first 80 updates after reset, selected
+       by sar_logic, then the fine step.
+     - The injected-offset rows of DR1, and the controller test (exactly 80 coarse updates for each
+       comparator).
+   * - DR6
+     - Leakage of the off pump switches is 4 to 6 times larger at ff than at ss at 125 C, and no
+       corner checked ff at 125 C and 1.71 V.
+     - fatal to residual offset at fast and hot
+     - Corner ff_hot added. Leakage is made common mode with long-channel regular-Vt switches.
+     - Rows ``residual_offset`` and ``offset_difference`` at ff_hot, and row ``cal_droop`` at every
+       corner.
+   * - DR7
+     - Capture and 6 ns of DAC settling leave 0.19 ns before the next firing at ss_hot.
+     - costs margin
+     - The DAC drivers settle to 0.25 LSB within 4 ns at ss_hot on the cap-high array.
+     - Row ``dac_settle``: the driver_settle bench (one driver with its largest capacitor) at every
+       corner. Convert at ss_hot runs in the ``convert`` row.
+   * - DR8
+     - valid rose only when data changed, so a steady input gave almost no strobes.
+     - fatal to the function
+     - valid is high for one cycle at the end of every conversion.
+     - The controller test (``make logic-test``) counts exactly one valid every 13 cycles with a
+       constant comparator input.
+   * - DR9
+     - At 1.89 V with 0.2 V of overrange the boosted gate reaches 3.4 V, and a cascoded 1.8 V
+       pull-down carries 2.1 to 2.3 V.
+     - costs lifetime
+     - 1.8 V devices keep Vgs, Vgd and Vds within 1.95 V. Devices on the boosted node that would
+       exceed it are thick oxide.
+     - Row ``sampler_stress``: the sampler with each input 0.2 V beyond full scale, largest Vgs, Vgd
+       and Vds of every 1.8 V device, at every corner.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found two more cases. Both held for the plan:
+the plan's droop budget and its benches allowed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The plan allowed 0.1 mV of droop in 400 ns at ff_hot against a fine step of 0.10 to 0.12 mV.
+       In service each comparator updates once per 400 ns, so droop cancels most of each step and
+       the loop has no proper equilibrium. The hold bench updates at the bit clock and cannot see
+       it.
+     - fatal to residual offset in service
+     - Droop over 400 ns is held to a quarter of the fine step (0.025 mV) at every corner. The model
+       must also show a steady-state offset within 0.5 mV with one update per 400 ns and noise.
+     - Row ``cal_droop``: the hold bench's droop over the 400 ns hold with the comparators still
+       firing, 10 mismatch samples at every corner, limit 0.025 mV. The model half is not built yet
+       and stands in the pending list as ``model_steady_state``.
+   * - R2-2
+     - At ss_cold the short's transmission gate has little gate drive with both plates near 0.9 V. A
+       weak gate leaves a residue at the calibrating firing, and the loop calibrates to it. No bench
+       ran the short inside the converter.
+     - fatal to residual offset in service
+     - The short's on-resistance at 0.9 V is held to 900 ohm at every corner. A converter run
+       starting from a known offset with a nonzero residue must show the updates reducing the
+       offset.
+     - Row ``short_ron`` (short bench, every corner, limit 900 ohm), and rows ``loop_updates`` and
+       ``loop_progress``: the loop bench runs scola_analog with sar_logic in d_cosim from the
+       calibrated state moved about 4 mV off balance on each comparator, at a DC level of 0.37 V
+       that leaves a residue on the plates when the short closes, and counts the updates that move
+       either comparator away from its balance (none allowed) and the share of the offset left, at
+       tt and ss_cold.
