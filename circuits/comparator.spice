@@ -12,8 +12,9 @@ xtailc tailc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.121
 * Main pair
 * 2.5 um2 per device. Its gate, about 31 fF while firing, is the largest part of
 * the top-plate parasitic, which must stay within 100 fF a side (top_load bench:
-* 95.5 fF at tt, 98.5 fF at ss_hot with the wire estimates). Offset sigma from
-* the hold bench's 10 samples at ss_cold is 4.3 mV, within the 5 mV budget.
+* 95.5 fF at tt, 98.5 fF at ss_hot with the wire estimates). The cost is
+* offset: the rms of both comparators' raw offsets over the hold bench's 10
+* samples is 6.4 to 6.8 mV by corner, over the 5 mV budget (listed as open).
 xm1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. Each fault below was
+The plan was reviewed before design work. Each fault below was
 shown with a concrete failing case and fixed in the plan. The last column names the run that
 covers it in this project, or says plainly that nothing covers it yet. Rows of the project's own
 configuration are in ``signoff/scola.toml`` and run in CI with ``signoff run``.

@@ -151,14 +151,19 @@ def read_codes(path, vdd, probes=()):
     return np.array(codes), instants, time, vectors
 
 
-def main():
+def environment():
+    """Project root, run folder, supply, common mode, kit header and cell netlist of a signoff command."""
     root = Path.cwd()
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
     if not (root / COSIM).is_file():
         raise FileNotFoundError(f"{COSIM} is missing: run make cosim first")
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return root, run_dir, vdd, vcm, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def main():
+    root, run_dir, vdd, vcm, header, netlist = environment()
     state = calibrate(run_dir, header, netlist, root, vdd, vcm)
     deck_path = run_dir / "convert.sp"
     levels = input_levels()

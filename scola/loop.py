@@ -1,13 +1,11 @@
 """Offset updates inside the whole converter"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from scola.calibrate import calibrate
-from scola.convert import COSIM, CYCLES, PERIOD, conversion_start, deck, read_codes
+from scola.convert import CYCLES, PERIOD, conversion_start, deck, environment, read_codes
 from scola.kit import run_ngspice
 
 # A DC level off a code boundary leaves a residue on the plates when the short closes
@@ -48,13 +46,7 @@ def judge(steps):
 
 
 def main():
-    root = Path.cwd()
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
-    if not (root / COSIM).is_file():
-        raise FileNotFoundError(f"{COSIM} is missing: run make cosim first")
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    root, run_dir, vdd, vcm, header, netlist = environment()
 
     # Find the balance, then start the converter off it
     state = calibrate(run_dir, header, netlist, root, vdd, vcm)

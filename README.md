@@ -132,8 +132,12 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fail
 
 ## Documents
 
+The documents in doc/ are:
+
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
-| doc/failures.rst | design failures met on the way, with cause and fix |
-| signoff/pending | every row, cell and fault not yet met or built |
+| Design review | faults found in the plan, their fixes and the runs that cover them |
+| Design failures | design failures met on the way, with cause and fix |
+
+The open items, every row, cell and fault not yet met or built, stand in `signoff/pending`, which
+`make check` prints.
