@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scola.kit import run_ngspice
+from scola.kit import run_ngspice, transient_control
 from scola.waveforms import read_wrdata
 
 PERIOD = 15.38e-9
@@ -67,17 +67,8 @@ def calibration_deck(header, netlist, root, vdd, vcm, updates=UPDATES):
         "* calibration nodes start at ground",
         ".ic " + " ".join(f"v(xcore.{node})=0" for node in NODES),
         "",
-        "* sub-millivolt decisions need tighter tolerances than the default",
-        ".options reltol=1e-4",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(f"v(xcore.{node})" for node in NODES),
-        f"tran 100p {stop:.6g}",
-        "wrdata calibration.txt " + " ".join(f"v(xcore.{node})" for node in NODES),
-        ".endc",
-        ".end",
     ]
+    lines += transient_control(" ".join(f"v(xcore.{node})" for node in NODES), stop, "calibration.txt")
     return "\n".join(lines) + "\n"
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from scola.calibrate import calibrate
-from scola.kit import run_ngspice
+from scola.kit import run_ngspice, transient_control
 from scola.linearity import code_error_lsb, gain_error_pct
 from scola.waveforms import read_wrdata
 
@@ -110,17 +110,8 @@ def deck(header, netlist, root, vdd, vcm, state, levels, probes=()):
         "* calibrated state from the core's own calibration run",
         ".ic " + " ".join(f"v(xdut.xcore.{node})={value:.6f}" for node, value in state.items()),
         "",
-        "* sub-millivolt decisions need tighter tolerances than the default",
-        ".options reltol=1e-4",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save " + saved,
-        f"tran 100p {stop:.6g}",
-        "wrdata codes.txt " + saved,
-        ".endc",
-        ".end",
     ]
+    lines += transient_control(saved, stop, "codes.txt")
     return "\n".join(lines) + "\n"
 
 

@@ -45,6 +45,22 @@ def corner_header(corner):
     return "\n".join(lines) + "\n"
 
 
+def transient_control(saved, stop, outfile):
+    """Closing lines of a converter-level deck: tolerance, one thread, a transient and its wrdata file."""
+    return [
+        "* sub-millivolt decisions need tighter tolerances than the default",
+        ".options reltol=1e-4",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + saved,
+        f"tran 100p {stop:.6g}",
+        f"wrdata {outfile} " + saved,
+        ".endc",
+        ".end",
+    ]
+
+
 def run_ngspice(deck_path, log_path, timeout=900):
     """Run one ngspice deck in batch mode on one thread and fail on any error."""
     deck_path = Path(deck_path)

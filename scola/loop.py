@@ -4,16 +4,17 @@ import sys
 
 import numpy as np
 
-from scola.calibrate import calibrate
+from scola.calibrate import NODES, calibrate
 from scola.convert import CYCLES, PERIOD, conversion_start, deck, environment, read_codes
 from scola.kit import run_ngspice
 
 # A DC level off a code boundary leaves a residue on the plates when the short closes
 LEVEL_V = 0.37
 CONVERSIONS = 13
-# Calibration-node difference added to each comparator's calibrated state, about 5 mV at the input
+# Calibration-node difference added to each comparator's calibrated state: 4.4 to 5 mV at the input
+# at 0.22 to 0.25 mV per mV of calp - caln (comparator note, hold bench at ss_cold)
 SHIFT_V = 0.02
-PROBES = ["v(xdut.xcore.calp_a)", "v(xdut.xcore.caln_a)", "v(xdut.xcore.calp_b)", "v(xdut.xcore.caln_b)"]
+PROBES = [f"v(xdut.xcore.{node})" for node in NODES]
 
 
 def shifted(state):
@@ -57,8 +58,7 @@ def main():
     run_ngspice(deck_path, run_dir / "loop.log", timeout=1800)
 
     # Judge each comparator's updates
-    names = ["calp_a", "caln_a", "calp_b", "caln_b"]
-    codes, _, time, vectors = read_codes(run_dir / "codes.txt", vdd, names)
+    codes, _, time, vectors = read_codes(run_dir / "codes.txt", vdd, NODES)
     print(f"loop: codes {' '.join(str(code) for code in codes)}")
     worst_against, worst_left = 0, 0.0
     for comparator in ("a", "b"):
