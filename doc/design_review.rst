@@ -120,7 +120,7 @@ the plan's droop budget and its benches allowed them.
        offset.
      - Row ``short_ron`` (short bench, every corner, limit 900 ohm), and rows ``loop_updates`` and
        ``loop_progress``: the loop bench runs scola_analog with sar_logic in d_cosim from the
-       calibrated state moved about 4 mV off balance on each comparator, at a DC level of 0.37 V
-       that leaves a residue on the plates when the short closes, and counts the updates that move
-       either comparator away from its balance (none allowed) and the share of the offset left, at
-       tt and ss_cold.
+       calibrated state moved 20 mV off balance in calp - caln (4.4 to 5 mV at the input) on each
+       comparator, at a DC level of 0.37 V that leaves a residue on the plates when the short
+       closes, and counts the updates that move either comparator away from its balance (none
+       allowed) and the share of the offset left, at tt and ss_cold.
