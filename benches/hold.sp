@@ -3,7 +3,16 @@ SCOLA hold: background offset calibration from the zero state, 400 ns hold and r
 
 .param vos_inject=0
 .param tbit=15.38n
-.param raw_span=0.08 res_span=0.004 gain_input=0.01 gain_low=0.001 gain_high=0.009
+.param raw_span=0.08 res_span=0.004 gain_input=0.01 gain_low=0.0015 gain_high=0.0085
+
+* phase lengths in bit cycles
+* The 200 updates are 80 coarse and 120 fine, one every second cycle for each
+* comparator, and the forced phase holds 10 updates of each.
+.param n_reset=8 n_raw=40 n_coarse=160 n_fine=240 n_hold=26 n_residual=48 n_forced=20 n_gain=32
+.param t_raw={n_reset} t_coarse={t_raw+n_raw} t_fine={t_coarse+n_coarse} t_hold={t_fine+n_fine}
+.param t_residual={t_hold+n_hold} t_forced={t_residual+n_residual} t_gain={t_forced+n_forced}
+.param t_end={t_gain+n_gain}
+.csparam tstop={(t_end+0.5)*tbit}
 
 * supplies and reference
 vdd avdd_src 0 {vdd}
@@ -17,12 +26,18 @@ rrf vref vref_src 10
 vcm cm 0 {vcm}
 vip1 ip1 cm {vos_inject/2}
 vin1 in1 cm {-vos_inject/2}
-vip2 ip2 ip1 pwl(0 {-raw_span/4} {7.75*tbit} {-raw_span/4} {127.75*tbit} {raw_span/4} {127.75*tbit+0.1n} 0
-+ {553.75*tbit} 0 {553.75*tbit+0.1n} {-res_span/4} {673.75*tbit} {res_span/4} {673.75*tbit+0.1n} {gain_input/2}
-+ {689.75*tbit} {gain_input/2} {689.75*tbit+0.1n} {gain_low/2} {769.75*tbit} {gain_high/2})
-vin2 in2 in1 pwl(0 {raw_span/4} {7.75*tbit} {raw_span/4} {127.75*tbit} {-raw_span/4} {127.75*tbit+0.1n} 0
-+ {553.75*tbit} 0 {553.75*tbit+0.1n} {res_span/4} {673.75*tbit} {-res_span/4} {673.75*tbit+0.1n} {-gain_input/2}
-+ {689.75*tbit} {-gain_input/2} {689.75*tbit+0.1n} {-gain_low/2} {769.75*tbit} {-gain_high/2})
+vip2 ip2 ip1 pwl(0 {-raw_span/4} {(t_raw-0.25)*tbit} {-raw_span/4}
++ {(t_coarse-0.25)*tbit} {raw_span/4} {(t_coarse-0.25)*tbit+0.1n} 0
++ {(t_residual-0.25)*tbit} 0 {(t_residual-0.25)*tbit+0.1n} {-res_span/4}
++ {(t_forced-0.25)*tbit} {res_span/4} {(t_forced-0.25)*tbit+0.1n} {gain_input/2}
++ {(t_gain-0.25)*tbit} {gain_input/2} {(t_gain-0.25)*tbit+0.1n} {gain_low/2}
++ {(t_end-0.25)*tbit} {gain_high/2})
+vin2 in2 in1 pwl(0 {raw_span/4} {(t_raw-0.25)*tbit} {raw_span/4}
++ {(t_coarse-0.25)*tbit} {-raw_span/4} {(t_coarse-0.25)*tbit+0.1n} 0
++ {(t_residual-0.25)*tbit} 0 {(t_residual-0.25)*tbit+0.1n} {res_span/4}
++ {(t_forced-0.25)*tbit} {-res_span/4} {(t_forced-0.25)*tbit+0.1n} {-gain_input/2}
++ {(t_gain-0.25)*tbit} {-gain_input/2} {(t_gain-0.25)*tbit+0.1n} {-gain_low/2}
++ {(t_end-0.25)*tbit} {-gain_high/2})
 rip top_p ip2 50
 rin top_n in2 50
 
@@ -32,30 +47,33 @@ vcb clk_b_src 0 pulse(0 {vdd} {tbit} 0.1n 0.1n {tbit-0.1n} {2*tbit})
 rca clk_a clk_a_src 50
 rcb clk_b clk_b_src 50
 
-* pump pulses, 200 updates each, then 10 forced coarse updates for the gain check
-vpa1 pa_mid 0 pulse(0 {vdd} {128.5*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} 200)
-vpa2 pump_a_src pa_mid pulse(0 {vdd} {674.5*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} 10)
-vpb1 pb_mid 0 pulse(0 {vdd} {129.5*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} 200)
-vpb2 pump_b_src pb_mid pulse(0 {vdd} {675.5*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} 10)
+* pump pulses, 200 updates each, then the forced coarse updates for the gain check
+vpa1 pa_mid 0 pulse(0 {vdd} {(t_coarse+0.5)*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} {(n_coarse+n_fine)/2})
+vpa2 pump_a_src pa_mid pulse(0 {vdd} {(t_forced+0.5)*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} {n_forced/2})
+vpb1 pb_mid 0 pulse(0 {vdd} {(t_coarse+1.5)*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} {(n_coarse+n_fine)/2})
+vpb2 pump_b_src pb_mid pulse(0 {vdd} {(t_forced+1.5)*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} {n_forced/2})
 rpa pump_a pump_a_src 50
 rpb pump_b pump_b_src 50
 
 * coarse step for the first 80 updates of each comparator and for the gain check
-vka coarse_a_src 0 pwl(0 {vdd} {287.25*tbit} {vdd} {287.25*tbit+0.1n} 0 {673.25*tbit} 0 {673.25*tbit+0.1n} {vdd})
-vkb coarse_b_src 0 pwl(0 {vdd} {288.25*tbit} {vdd} {288.25*tbit+0.1n} 0 {673.25*tbit} 0 {673.25*tbit+0.1n} {vdd})
+vka coarse_a_src 0 pwl(0 {vdd} {(t_fine-0.75)*tbit} {vdd} {(t_fine-0.75)*tbit+0.1n} 0
++ {(t_forced-0.75)*tbit} 0 {(t_forced-0.75)*tbit+0.1n} {vdd})
+vkb coarse_b_src 0 pwl(0 {vdd} {(t_fine+0.25)*tbit} {vdd} {(t_fine+0.25)*tbit+0.1n} 0
++ {(t_forced-0.75)*tbit} 0 {(t_forced-0.75)*tbit+0.1n} {vdd})
 rka coarse_a coarse_a_src 50
 rkb coarse_b coarse_b_src 50
 
 * reset for eight cycles, released on a clock edge
-vrs rst_n_src 0 pwl(0 0 {8*tbit} 0 {8*tbit+0.1n} {vdd})
+vrs rst_n_src 0 pwl(0 0 {t_raw*tbit} 0 {t_raw*tbit+0.1n} {vdd})
 rrs rst_n rst_n_src 50
 
 * phase marker
 * 0 reset, 1 raw ramp, 2 coarse updates, 3 fine updates, 4 hold,
 * 5 residual ramp, 6 forced coarse updates, 7 gain ramp
-vph phase 0 pwl(0 0 {8*tbit} 0 {8*tbit+1p} 1 {128*tbit} 1 {128*tbit+1p} 2 {288*tbit} 2 {288*tbit+1p} 3
-+ {528*tbit} 3 {528*tbit+1p} 4 {554*tbit} 4 {554*tbit+1p} 5 {674*tbit} 5 {674*tbit+1p} 6
-+ {690*tbit} 6 {690*tbit+1p} 7)
+vph phase 0 pwl(0 0 {t_raw*tbit} 0 {t_raw*tbit+1p} 1 {t_coarse*tbit} 1 {t_coarse*tbit+1p} 2
++ {t_fine*tbit} 2 {t_fine*tbit+1p} 3 {t_hold*tbit} 3 {t_hold*tbit+1p} 4
++ {t_residual*tbit} 4 {t_residual*tbit+1p} 5 {t_forced*tbit} 5 {t_forced*tbit+1p} 6
++ {t_gain*tbit} 6 {t_gain*tbit+1p} 7)
 rph phase 0 1meg
 
 xcore top_p top_n clk_a clk_b pump_a pump_b coarse_a coarse_b rst_n cmp_a cmp_b vref avdd 0 cmp_core
@@ -70,14 +88,15 @@ xlb1n lb cmp_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 .ic v(xcore.calp_a)=0 v(xcore.caln_a)=0 v(xcore.calp_b)=0 v(xcore.caln_b)=0
 
 * A sub-millivolt decision needs tighter tolerances than the default: at
-* reltol=1e-3 the ss_cold residual read 1.3 mV where 1e-4 reads 0.03 mV
-.options method=gear interp reltol=1e-4
+* reltol=1e-3 the ss_cold residual read 1.3 mV where 1e-4 reads 0.03 mV.
+* Trapezoidal steps and the KLU solver read the same offsets as gear to
+* 0.0001 mV at tt and ss_cold in about two thirds of the time.
+.options method=trap klu interp reltol=1e-4
 .save v(phase) v(ip1) v(ip2) v(in1) v(in2) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b)
 + v(xcore.calp_a) v(xcore.caln_a) v(xcore.calp_b) v(xcore.caln_b)
 
 .control
 set num_threads=1
-let tstop = 770*15.38e-9
 tran 0.25n $&tstop
 wrdata hold.txt v(phase) v(ip2)-v(ip1)-v(in2)+v(in1) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b)
 + v(xcore.calp_a)-v(xcore.caln_a) v(xcore.calp_b)-v(xcore.caln_b)

@@ -109,12 +109,19 @@ def analyse(rows, side):
     held = (rows["time"][last] + 1.5 * rows["cycle"]) - (rows["time"][first] - 0.5 * rows["cycle"])
     drift = rows["cal_after"][last] - rows["cal_before"][first]
 
+    coarse_step = (shifted - residual) / forced
+    fine_step = abs(gain) * float(np.mean(np.abs(fine)))
+
+    # reach of the updates from reset, at the measured steps
+    reach = np.count_nonzero(select(COARSE)) * coarse_step + np.count_nonzero(select(FINE)) * fine_step
+
     return {
         "raw": raw,
         "residual": residual,
         "gain": gain,
-        "coarse_step": (shifted - residual) / forced,
-        "fine_step": abs(gain) * float(np.mean(np.abs(fine))),
+        "coarse_step": coarse_step,
+        "fine_step": fine_step,
+        "reach": reach,
         "droop": gain * drift,
         "hold_time": held,
         "forced": forced,
@@ -128,11 +135,15 @@ def report(results):
         print(f"residual_offset_mv = {abs(side['residual']) * 1e3:.4f}")
     print(f"offset_difference_mv = {abs(a['residual'] - b['residual']) * 1e3:.4f}")
     print(f"raw_offset_mv = {max(abs(a['raw']), abs(b['raw'])) * 1e3:.4f}")
+    print(f"raw_signed_a_mv = {a['raw'] * 1e3:.4f}")
+    print(f"raw_signed_b_mv = {b['raw'] * 1e3:.4f}")
     print(f"droop_mv = {max(abs(a['droop']), abs(b['droop'])) * 1e3:.6f}")
     for side in (a, b):
         print(f"fine_step_mv = {side['fine_step'] * 1e3:.4f}")
     for side in (a, b):
         print(f"coarse_step_mv = {side['coarse_step'] * 1e3:.4f}")
+    for side in (a, b):
+        print(f"reach_mv = {side['reach'] * 1e3:.3f}")
 
 
 def main(argv=None):

@@ -1,5 +1,8 @@
 """Tests of the offsets read from the hold run"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,13 +11,41 @@ from scola.offset import analyse, firings, flip_point, main
 TBIT = 15.38e-9
 POINTS = 8          # samples a bit cycle
 VDD = 1.8
+DECK = Path(__file__).resolve().parent.parent / "benches" / "hold.sp"
+PHASES = ["n_reset", "n_raw", "n_coarse", "n_fine", "n_hold", "n_residual", "n_forced", "n_gain"]
+
+
+def deck_parameters():
+    """The hold deck's cycle counts and phase starts, in bit cycles."""
+    text = DECK.read_text().replace("\n+", " ")
+    values = {"tbit": 1.0, "vdd": 1.0}
+    for line in text.splitlines():
+        if not line.startswith(".param"):
+            continue
+        for name, expression in re.findall(r"(\w+)=\{?([^\s}]+)\}?", line[len(".param"):]):
+            if name.startswith(("n_", "t_")):
+                values[name] = eval(expression, {}, dict(values))
+    return values
+
+
+def deck_pulses(source):
+    """Start, period and count, in bit cycles, of one pulse source of the hold deck."""
+    line = next(line for line in DECK.read_text().splitlines() if line.startswith(source + " "))
+    fields = re.search(r"pulse\((.*)\)", line).group(1).split()
+    values = deck_parameters()
+
+    def evaluate(field):
+        return eval(field.strip("{}"), {}, dict(values))
+
+    return evaluate(fields[2]), evaluate(fields[6]), evaluate(fields[7])
 
 
 class Comparator:
     """A comparator whose threshold is offset + gain * calibration difference."""
 
-    def __init__(self, offset, gain, cal, frozen=False):
+    def __init__(self, offset, gain, cal, frozen=False, step_scale=1.0):
         self.offset, self.gain, self.cal, self.frozen = offset, gain, cal, frozen
+        self.step_scale = step_scale
 
     def threshold(self):
         return self.offset + self.gain * self.cal
@@ -23,11 +54,11 @@ class Comparator:
 def synthetic_run(a, b, drift=0.0, flip_sign=False):
     """wrdata columns of a hold run: the phases of the bench, each comparator firing every other cycle.
 
-    Phase lengths in cycles: reset 8, raw ramp 120, coarse 160, fine 240, hold 26, residual ramp 120,
-    forced coarse 16, gain ramp 80. In the update phases the calibration moves each comparator's
-    threshold towards zero; in the forced phase it moves it up by a fixed step.
+    The phase lengths are the deck's own. In the update phases the calibration moves each
+    comparator's threshold towards zero; in the forced phase it moves it up by a fixed step.
     """
-    lengths = [8, 120, 160, 240, 26, 120, 16, 80]
+    parameters = deck_parameters()
+    lengths = [int(parameters[name]) for name in PHASES]
     starts = np.concatenate([[0], np.cumsum(lengths)])
     cycles = int(starts[-1])
     time = np.arange(cycles * POINTS) * TBIT / POINTS
@@ -59,10 +90,10 @@ def synthetic_run(a, b, drift=0.0, flip_sign=False):
         outs[side][start:start + 2 * POINTS] = VDD if decision else 0.0
         # updates in the second half of the firing cycle
         if index in (2, 3) and not comp.frozen:
-            step = 0.0004 if index == 2 else 0.0001
+            step = (0.0004 if index == 2 else 0.0001) * comp.step_scale
             comp.cal += (step if decision else -step) / comp.gain
         elif index == 6:
-            comp.cal += 0.0004 / comp.gain
+            comp.cal += 0.0004 * comp.step_scale / comp.gain
         elif index == 4:
             comp.cal += drift * 2 / (26 * comp.gain)
         for key in ("a", "b"):
@@ -109,8 +140,11 @@ def test_raw_offset_is_the_larger_of_both_orders(tmp_path, capsys, first, second
     write_run(tmp_path / "hold.txt", time, vectors)
     assert main([str(tmp_path / "hold.txt")]) == 0
     values = figures(capsys.readouterr().out)
-    # the raw ramp steps by 0.67 mV a firing of one comparator
-    assert values["raw_offset_mv"][0] == pytest.approx(6.0, abs=0.7)
+    # the 40 mV raw ramp is read to one step of a comparator's firings
+    step_mv = 40 / (deck_parameters()["n_raw"] / 2)
+    assert values["raw_offset_mv"][0] == pytest.approx(6.0, abs=step_mv)
+    assert values["raw_signed_a_mv"] == [pytest.approx(first * 1e3, abs=step_mv)]
+    assert values["raw_signed_b_mv"] == [pytest.approx(second * 1e3, abs=step_mv)]
     # the calibration brings each within a fine step of zero
     for residual in values["residual_offset_mv"]:
         assert residual < 0.2
@@ -128,6 +162,62 @@ def test_residual_and_difference_come_from_each_side(tmp_path, capsys):
     assert residual_a < 0.2
     assert residual_b == pytest.approx(1.5, abs=0.05)
     assert values["offset_difference_mv"][0] == pytest.approx(residual_a + 1.5, abs=0.25)
+
+
+def test_difference_of_a_same_sign_pair_is_their_distance(tmp_path, capsys):
+    # both pumps make no update: A keeps +1.5 mV and B +0.5 mV
+    a = Comparator(1.5e-3, -0.2, 0.0, frozen=True)
+    b = Comparator(0.5e-3, -0.2, 0.0, frozen=True)
+    time, vectors = synthetic_run(a, b)
+    write_run(tmp_path / "hold.txt", time, vectors)
+    assert main([str(tmp_path / "hold.txt")]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["residual_offset_mv"][0] == pytest.approx(1.5, abs=0.1)
+    assert values["residual_offset_mv"][1] == pytest.approx(0.5, abs=0.1)
+    assert values["offset_difference_mv"][0] == pytest.approx(1.0, abs=0.15)
+
+
+def test_forced_updates_are_counted_and_the_coarse_step_read(tmp_path):
+    time, vectors = synthetic_run(Comparator(1e-3, -0.2, 0.0), Comparator(-1e-3, -0.2, 0.0))
+    names = ["phase", "ramp", "clk_a", "clk_b", "cmp_a", "cmp_b", "cal_a", "cal_b"]
+    result = analyse(firings(time, dict(zip(names, vectors)), "b"), "b")
+    assert result["forced"] == deck_parameters()["n_forced"] // 2
+    assert result["coarse_step"] == pytest.approx(0.4e-3, rel=0.1)
+
+
+@pytest.mark.parametrize("source, side", [("vpa2", 0), ("vpb2", 1)])
+def test_forced_pulses_of_the_deck_fall_inside_the_forced_phase(source, side):
+    values = deck_parameters()
+    start, period, count = deck_pulses(source)
+    pulses = start + period * np.arange(count)
+    assert count == values["n_forced"] / 2
+    assert np.all(pulses > values["t_forced"])
+    assert np.all(pulses + 0.5 <= values["t_gain"])
+    # each pulse lies in the second half of its own comparator's firing cycle
+    assert np.all((np.floor(pulses) - values["t_forced"]) % 2 == side)
+
+
+@pytest.mark.parametrize("source, side", [("vpa1", 0), ("vpb1", 1)])
+def test_deck_makes_200_updates_of_each_comparator(source, side):
+    values = deck_parameters()
+    start, period, count = deck_pulses(source)
+    pulses = start + period * np.arange(count)
+    assert count == 200
+    assert np.all(pulses > values["t_coarse"]) and np.all(pulses + 0.5 <= values["t_hold"])
+    assert np.count_nonzero(pulses < values["t_fine"]) == 80
+
+
+@pytest.mark.parametrize("scale_a, scale_b", [(1.0, 0.5), (0.5, 1.0)])
+def test_reach_is_each_comparators_own(tmp_path, capsys, scale_a, scale_b):
+    a = Comparator(1e-3, -0.2, 0.0, step_scale=scale_a)
+    b = Comparator(-1e-3, -0.2, 0.0, step_scale=scale_b)
+    time, vectors = synthetic_run(a, b)
+    write_run(tmp_path / "hold.txt", time, vectors)
+    assert main([str(tmp_path / "hold.txt")]) == 0
+    values = figures(capsys.readouterr().out)
+    # 80 coarse updates of 0.4 mV and 120 fine ones of 0.1 mV at full scale
+    assert values["reach_mv"][0] == pytest.approx(44 * scale_a, rel=0.1)
+    assert values["reach_mv"][1] == pytest.approx(44 * scale_b, rel=0.1)
 
 
 def test_droop_over_the_hold_is_read(tmp_path, capsys):
@@ -163,6 +253,6 @@ def test_garbled_file_fails(tmp_path):
 
 def test_run_cut_short_fails(tmp_path):
     time, vectors = synthetic_run(Comparator(1e-3, -0.2, 0.0), Comparator(-1e-3, -0.2, 0.0))
-    keep = time < 600 * TBIT
+    keep = time < (deck_parameters()["t_hold"] + 10) * TBIT
     write_run(tmp_path / "hold.txt", time[keep], [v[keep] for v in vectors])
     assert main([str(tmp_path / "hold.txt")]) == 1
