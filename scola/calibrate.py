@@ -9,8 +9,10 @@ from scola.waveforms import read_wrdata
 
 PERIOD = 15.38e-9
 RESET_CYCLES = 8
-UPDATES = 200
-COARSE_UPDATES = 80
+# The converter benches run the nominal sample, whose raw offset of about 1 mV
+# balances well inside 40 coarse updates, so the pre-run stops at 100.
+UPDATES = 100
+COARSE_UPDATES = 40
 NODES = ["calp_a", "caln_a", "calp_b", "caln_b"]
 
 

@@ -49,7 +49,7 @@ def transient_control(saved, stop, outfile):
     """Closing lines of a converter-level deck: tolerance, one thread, a transient and its wrdata file."""
     return [
         "* sub-millivolt decisions need tighter tolerances than the default",
-        ".options reltol=1e-4",
+        ".options reltol=1e-4 klu",
         "",
         ".control",
         "set num_threads=1",
