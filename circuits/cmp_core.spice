@@ -33,17 +33,4 @@ xdb1n dummyb outn_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xdb2p dummyb2 dummyb avdd avdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xdb2n dummyb2 dummyb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* wire loads (estimates until the core is drawn)
-cw_top_p top_p vss 5f
-cw_top_n top_n vss 5f
-cw_outp_a outp_a vss 3f
-cw_outn_a outn_a vss 3f
-cw_outp_b outp_b vss 3f
-cw_outn_b outn_b vss 3f
-cw_calp_a calp_a vss 4f
-cw_caln_a caln_a vss 4f
-cw_calp_b calp_b vss 4f
-cw_caln_b caln_b vss 4f
-cw_cmp_a cmp_a vss 20f
-cw_cmp_b cmp_b vss 20f
 .ends
