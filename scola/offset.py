@@ -1,6 +1,7 @@
 """Comparator offsets from the hold run"""
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -13,6 +14,19 @@ RESET, RAW, COARSE, FINE, HOLD, RESIDUAL, FORCED, GAIN = range(8)
 REQUIRED = {RAW: "raw ramp", FINE: "fine updates", HOLD: "hold", RESIDUAL: "residual ramp",
             FORCED: "forced coarse updates", GAIN: "gain ramp"}
 MIN_RAMP_FIRINGS = 10
+
+
+def deck_phases(text):
+    """Cycle counts (n_) and phase starts (t_) of the hold deck, from its .param lines."""
+    values = {}
+    for line in text.replace("\n+", " ").splitlines():
+        if line.startswith(".param"):
+            for name, expression in re.findall(r"(\w+)=\{?([^\s}]+)\}?", line[len(".param"):]):
+                if name.startswith(("n_", "t_")):
+                    values[name] = int(eval(expression, {"__builtins__": {}}, dict(values)))
+    if "t_end" not in values:
+        raise ValueError("the deck gives no phase lengths")
+    return values
 
 
 def rising_edges(time, clock):

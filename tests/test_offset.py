@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scola.offset import analyse, firings, flip_point, main
+from scola.offset import analyse, deck_phases, firings, flip_point, main
 
 TBIT = 15.38e-9
 POINTS = 8          # samples a bit cycle
@@ -17,15 +17,7 @@ PHASES = ["n_reset", "n_raw", "n_coarse", "n_fine", "n_hold", "n_residual", "n_f
 
 def deck_parameters():
     """The hold deck's cycle counts and phase starts, in bit cycles."""
-    text = DECK.read_text().replace("\n+", " ")
-    values = {"tbit": 1.0, "vdd": 1.0}
-    for line in text.splitlines():
-        if not line.startswith(".param"):
-            continue
-        for name, expression in re.findall(r"(\w+)=\{?([^\s}]+)\}?", line[len(".param"):]):
-            if name.startswith(("n_", "t_")):
-                values[name] = eval(expression, {}, dict(values))
-    return values
+    return dict(deck_phases(DECK.read_text()), tbit=1.0, vdd=1.0)
 
 
 def deck_pulses(source):
@@ -256,3 +248,13 @@ def test_run_cut_short_fails(tmp_path):
     keep = time < (deck_parameters()["t_hold"] + 10) * TBIT
     write_run(tmp_path / "hold.txt", time[keep], [v[keep] for v in vectors])
     assert main([str(tmp_path / "hold.txt")]) == 1
+
+
+def test_deck_phases_follow_their_lengths():
+    values = deck_phases(".param n_a=8 n_b=40\n.param t_b={n_a} t_end={t_b+n_b}\n")
+    assert values == {"n_a": 8, "n_b": 40, "t_b": 8, "t_end": 48}
+
+
+def test_deck_phases_refuse_a_deck_without_them():
+    with pytest.raises(ValueError):
+        deck_phases("* no phases\n.param tbit=15.38n\n")

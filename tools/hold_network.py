@@ -1,13 +1,12 @@
 """Hold bench on the converter's top-plate network"""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from scola.kit import CORNERS
-from scola.offset import NAMES, analyse, firings
+from scola.offset import NAMES, analyse, deck_phases, firings
 from scola.waveforms import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,20 +20,6 @@ FIGURES = ["raw", "residual", "fine_step", "coarse_step"]
 # (SAMPLE) or are joined by cal_short for the next calibrating firing (SHORT).
 SAMPLE = (0.80, 0.95)
 SHORT_OPEN = (0.55, 0.75)
-
-
-def phase_starts(text):
-    """Cycle counts of the hold deck's phases, read from its parameter lines."""
-    values = {}
-    for line in text.replace("\n+", " ").splitlines():
-        if line.startswith(".param"):
-            for name, expression in re.findall(r"(\w+)=\{?([^\s}]+)\}?", line[len(".param"):]):
-                if name.startswith(("n_", "t_")):
-                    values[name] = int(eval(expression, {}, dict(values)))
-    for name in ("t_coarse", "t_hold", "t_end"):
-        if name not in values:
-            raise ValueError(f"{HOLD}: parameter {name} not found")
-    return values
 
 
 def pwl(points, vdd, period):
@@ -110,7 +95,7 @@ def deck(vdd, period=15.38e-9):
         if text.count(line + "\n") != 1:
             raise ValueError(f"{HOLD}: expected the line '{line}' once")
     text = text.replace(SOURCES[1] + "\n", "")
-    text = text.replace(SOURCES[0] + "\n", network(vdd, period, phase_starts(text)) + "\n")
+    text = text.replace(SOURCES[0] + "\n", network(vdd, period, deck_phases(text)) + "\n")
     title, body = text.split("\n", 1)
     return title + " (converter top-plate network)\n" + body
 
