@@ -45,44 +45,17 @@ xdac_p top_p bh8_p bh7_p bh6_p bh5_p bh4_p bh3_p bh2_p bh1_p bh0_p
 xdac_n top_n bh8_n bh7_n bh6_n bh5_n bh4_n bh3_n bh2_n bh1_n bh0_n
 + bl8_n bl7_n bl6_n bl5_n bl4_n bl3_n bl2_n bl1_n bl0_n vref vss cdac
 
-* Hold the bottom plates in reset
-* 100 ohm from each plate stands for the output resistance of its DAC driver
-rbh8_p bh8_p vref 100
-rbl8_p bl8_p vss 100
-rbh7_p bh7_p vref 100
-rbl7_p bl7_p vss 100
-rbh6_p bh6_p vref 100
-rbl6_p bl6_p vss 100
-rbh5_p bh5_p vref 100
-rbl5_p bl5_p vss 100
-rbh4_p bh4_p vref 100
-rbl4_p bl4_p vss 100
-rbh3_p bh3_p vref 100
-rbl3_p bl3_p vss 100
-rbh2_p bh2_p vref 100
-rbl2_p bl2_p vss 100
-rbh1_p bh1_p vref 100
-rbl1_p bl1_p vss 100
-rbh0_p bh0_p vref 100
-rbl0_p bl0_p vss 100
-rbh8_n bh8_n vref 100
-rbl8_n bl8_n vss 100
-rbh7_n bh7_n vref 100
-rbl7_n bl7_n vss 100
-rbh6_n bh6_n vref 100
-rbl6_n bl6_n vss 100
-rbh5_n bh5_n vref 100
-rbl5_n bl5_n vss 100
-rbh4_n bh4_n vref 100
-rbl4_n bl4_n vss 100
-rbh3_n bh3_n vref 100
-rbl3_n bl3_n vss 100
-rbh2_n bh2_n vref 100
-rbl2_n bl2_n vss 100
-rbh1_n bh1_n vref 100
-rbl1_n bl1_n vss 100
-rbh0_n bh0_n vref 100
-rbl0_n bl0_n vss 100
+* Hold the bottom plates at the reset code through their drivers
+* A low control puts a half at vref and a high one puts it at vss, so the h
+* halves sit at vref and the l halves at vss.
+vhigh high_src 0 {vdd}
+rhigh high_src high 50
+xdrive_p low low low low low low low low low high high high high high high high high high
++ bh8_p bh7_p bh6_p bh5_p bh4_p bh3_p bh2_p bh1_p bh0_p
++ bl8_p bl7_p bl6_p bl5_p bl4_p bl3_p bl2_p bl1_p bl0_p vref dvdd vss dac_driver
+xdrive_n low low low low low low low low low high high high high high high high high high
++ bh8_n bh7_n bh6_n bh5_n bh4_n bh3_n bh2_n bh1_n bh0_n
++ bl8_n bl7_n bl6_n bl5_n bl4_n bl3_n bl2_n bl1_n bl0_n vref dvdd vss dac_driver
 
 * Load the plates with the comparator inputs
 * Both comparators stay in reset (clocks low) as they are at the sampling edge,

@@ -1,6 +1,7 @@
 * DAC bottom-plate driver
 
-* One half-capacitor driver: two dvdd buffer stages, then the vref output stage.
+* One half-capacitor driver: a dvdd predriver, then a vref second stage and
+* the vref output stage.
 * Output widths follow the half's unit count so that every half settles with the
 * same time constant (0.58 ns at ss_hot on the cap-high array, from the settling budget).
 .subckt dac_driver_slice in out vref dvdd vss wn=0.42 wp=0.42 wn2=0.42 wp2=0.84
@@ -8,13 +9,17 @@
 xp1 mid1 in dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn1 mid1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * second stage, sized per half for about 100 ps into the output gates
-xp2 mid2 mid1 dvdd dvdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={0.29*wp2} as={0.29*wp2} pd={2*wp2+0.58} ps={2*wp2+0.58}
+* It runs from vref, not dvdd. A bottom plate is kicked about 0.2 V below ground
+* when tracking starts, and output gates at dvdd then saw 2.0 V from gate to
+* drain. Its pull-up is 1.5 times wider because it has only vref as gate drive.
+xp2 mid2 mid1 vref vref sky130_fd_pr__pfet_01v8 w={1.5*wp2} l=0.15 ad={0.435*wp2} as={0.435*wp2} pd={3*wp2+0.58} ps={3*wp2+0.58}
 xn2 mid2 mid1 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*wn2+0.58} ps={2*wn2+0.58}
-* output stage from vref; PMOS at 7.6 kohm um and NMOS at 1.35 kohm um (ss_hot, triode).
+* output stage from vref; PMOS at 7.6 kohm um (ss_hot, triode).
 * The PMOS is 1.5 times that width, for ss_cold, where its 1.2 V of gate drive is
-* weakest (driver_settle bench: 3.6 ns there, 2.3 ns at ss_hot).
+* weakest. The NMOS has the same 1.2 V of gate drive and is 2.5 times the width it
+* needed from dvdd, which keeps its resistance and with it the plate kick.
 xp3 out mid2 vref vref sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w={2.5*wn} l=0.15 ad={0.725*wn} as={0.725*wn} pd={5*wn+0.58} ps={5*wn+0.58}
 .ends dac_driver_slice
 
 .subckt dac_driver dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dh0 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
