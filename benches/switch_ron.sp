@@ -94,8 +94,9 @@ save v(in0) v(top0) v(top0_src) v(in1) v(top1) v(top1_src) v(in2) v(top2) v(top2
 tran 20p 230n 0 50p
 
 * Read each switch late in the second track phase
+* A level that gives no finite positive resistance stops the run, because a
+* NaN or a negative value would otherwise pass the limit.
 let when = 200e-9 + 1.4 * 200e-9 / 13
-let worst = 0
 let k = 0
 while k < 13
   set index = "$&k"
@@ -107,6 +108,13 @@ while k < 13
   meas tran ia find through at=$&when >> switch_ron_meas.log
   let ron = va / ia
   echo level $&k ron $&ron >> switch_ron_meas.log
+  if not ((ron > 0) & (ron < 1e9))
+    echo switch_ron: level $&k gave no finite positive resistance ($&ron ohm)
+    quit 1
+  end
+  if k = 0
+    let worst = ron
+  end
   if ron > worst
     let worst = ron
   end

@@ -53,6 +53,7 @@ xcmp top other clk_a clk_b pump_a pump_b coarse_a coarse_b rst_n cmp_a cmp_b vre
 .control
 set num_threads=1
 set worst = 0
+set first = 1
 set nominal = -1
 foreach state 0 1
   foreach level 0.3 0.9 1.5
@@ -75,6 +76,16 @@ foreach state 0 1
     let unit = ($held - following) / 1022
     let parasitic_ff = 1e15 * (following - 2 * unit)
     echo state $state level $level total $held parasitic_ff $&parasitic_ff >> top_load.log
+
+    * Stop on a load that is not finite and positive, which the limit alone would pass
+    if not ((parasitic_ff > 0) & (parasitic_ff < 1e6))
+      echo top_load: state $state level $level gave no finite positive parasitic ($&parasitic_ff fF)
+      quit 1
+    end
+    if $first = 1
+      set worst = "$&parasitic_ff"
+      set first = 0
+    end
     if parasitic_ff > $worst
       set worst = "$&parasitic_ff"
     end

@@ -8,7 +8,7 @@ import numpy as np
 
 from scola.calibrate import calibrate
 from scola.kit import run_ngspice, transient_control
-from scola.linearity import code_error_lsb, gain_error_pct
+from scola.linearity import check_slope, code_error_lsb, gain_error_pct
 from scola.waveforms import read_wrdata
 
 PERIOD = 15.38e-9
@@ -26,6 +26,8 @@ OUTPUTS = (["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + DAC_BITS
            + ["coarse_b", "coarse_a", "pump_b", "pump_a", "clk_b", "clk_a", "short", "sample"])
 TO_ANALOG = ["sample", "short", "clk_a", "clk_b", "pump_a", "pump_b", "coarse_a", "coarse_b"] + DAC_BITS
 OBSERVED = ["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + ["sample"]
+RESIDUE_NODES = ["top_p", "top_n", "clk_a", "clk_b"]
+RESIDUE_PROBES = [f"v(xdut.{node})" for node in RESIDUE_NODES]
 
 
 def conversion_start(index):
@@ -142,12 +144,47 @@ def read_codes(path, vdd, probes=()):
     return np.array(codes), instants, time, vectors
 
 
+def short_residues(time, vectors, count):
+    """Top-plate difference at the calibrating firing of each of count conversions, in volts.
+
+    X (A in even conversions, B in odd ones) fires on the shorted plates at 12 T, and the
+    difference is read where its buffered clock rises through mid-supply.
+    """
+    residues = []
+    for index in range(count):
+        clock = vectors["clk_a" if index % 2 == 0 else "clk_b"]
+        half = 0.5 * (np.max(clock) + np.min(clock))
+        start = conversion_start(index) + 11.5 * PERIOD
+        stop = conversion_start(index) + 12.5 * PERIOD
+        above = clock > half
+        edges = np.flatnonzero(~above[:-1] & above[1:] & (time[1:] > start) & (time[1:] <= stop))
+        if len(edges) != 1:
+            raise ValueError(f"conversion {index}: expected one calibrating firing, found {len(edges)} clock edges")
+        edge = edges[0]
+        fraction = (half - clock[edge]) / (clock[edge + 1] - clock[edge])
+        instant = time[edge] + fraction * (time[edge + 1] - time[edge])
+        residues.append(np.interp(instant, time, vectors["top_p"]) - np.interp(instant, time, vectors["top_n"]))
+    return np.array(residues)
+
+
+def worst_residue(residues):
+    """Largest residue magnitude, in mV."""
+    residues = np.asarray(residues, dtype=float)
+    if residues.size == 0 or not np.all(np.isfinite(residues)):
+        raise ValueError("no usable short residue")
+    return float(1e3 * np.max(np.abs(residues)))
+
+
 def environment():
     """Project root, run folder, supply, common mode, kit header and cell netlist of a signoff command."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCM", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+               if name not in os.environ]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set: run this bench through signoff")
     root = Path.cwd()
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
+    vcm = float(os.environ["SIGNOFF_VCM"])
     if not (root / COSIM).is_file():
         raise FileNotFoundError(f"{COSIM} is missing: run make cosim first")
     return root, run_dir, vdd, vcm, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -158,11 +195,11 @@ def main():
     state = calibrate(run_dir, header, netlist, root, vdd, vcm)
     deck_path = run_dir / "convert.sp"
     levels = input_levels()
-    deck_path.write_text(deck(header, netlist, root, vdd, vcm, state, levels))
+    deck_path.write_text(deck(header, netlist, root, vdd, vcm, state, levels, RESIDUE_PROBES))
     print(f"convert: running {deck_path}", flush=True)
     run_ngspice(deck_path, run_dir / "convert.log", timeout=1800)
 
-    codes, instants, _, _ = read_codes(run_dir / "codes.txt", vdd)
+    codes, instants, time, vectors = read_codes(run_dir / "codes.txt", vdd, RESIDUE_NODES)
     if len(codes) != len(levels):
         raise RuntimeError(f"expected {len(levels)} conversions, found {len(codes)} valid pulses")
     edges = [conversion_start(i) + 4 * PERIOD for i in range(len(levels))]
@@ -170,13 +207,28 @@ def main():
         if min(abs(instant - edge) for edge in edges) < 20e-9:
             raise RuntimeError(f"sampling instant {instant:.4g} s lies within 20 ns of an input step")
 
+    # Read the plates at every calibrating firing
+    residues = short_residues(time, vectors, len(levels))
+    for index, residue in enumerate(residues):
+        print(f"convert: conversion {index} short residue {1e3 * residue:+.5f} mV")
+
+    # Check the slope before the fit, which a swapped or halved DAC would pass
     codes = codes[WARMUP_CONVERSIONS:]
     print("convert: level_v  code")
     for level, code in zip(LEVELS_V, codes):
         print(f"convert: {level:+.4f}  {code}")
+    slope = check_slope(LEVELS_V, codes)
+    print(f"convert: slope {slope:.1f} codes/V")
     print(f"code_error_lsb = {code_error_lsb(LEVELS_V, codes):.3f}")
     print(f"gain_error_pct = {gain_error_pct(LEVELS_V, codes):.3f}")
+    print(f"short_residue_mv = {worst_residue(residues):.5f}")
+    print("convert: finished")
+    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (OSError, RuntimeError, ValueError, KeyError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        sys.exit(1)

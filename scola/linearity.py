@@ -4,6 +4,7 @@ import numpy as np
 
 BITS = 10
 FULL_SCALE_V = 2.4
+SLOPE_TOLERANCE = 0.10
 
 
 def best_fit(levels_v, codes):
@@ -28,6 +29,23 @@ def best_fit(levels_v, codes):
 def code_error_lsb(levels_v, codes):
     """Largest distance of a code from the best-fit line, in LSB."""
     return float(np.max(np.abs(best_fit(levels_v, codes)[2])))
+
+
+def check_slope(levels_v, codes):
+    """Return the best-fit slope in codes per volt, or raise if it is negative or more than 10 % off ideal.
+
+    A best-fit line hides a DAC at half gain or swapped inputs, because both still
+    give straight codes.
+    """
+    slope = best_fit(levels_v, codes)[0]
+    ideal = 2 ** BITS / FULL_SCALE_V
+    if slope <= 0:
+        raise ValueError(f"the codes fall as the input rises (slope {slope:.1f} codes/V), "
+                         "so the inputs or the decisions are swapped")
+    if abs(slope / ideal - 1) > SLOPE_TOLERANCE:
+        raise ValueError(f"slope {slope:.1f} codes/V is more than {100 * SLOPE_TOLERANCE:.0f} % off "
+                         f"the ideal {ideal:.1f} codes/V")
+    return float(slope)
 
 
 def gain_error_pct(levels_v, codes):

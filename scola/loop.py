@@ -46,6 +46,17 @@ def judge(steps):
     return against, float(100 * steps[-1] / steps[0])
 
 
+def worst(results):
+    """Largest count of updates against and largest share left over the comparators' (against, left) pairs."""
+    results = list(results)
+    if not results:
+        raise ValueError("no comparator was judged")
+    for against, left in results:
+        if not (np.isfinite(left) and left >= 0 and against >= 0):
+            raise ValueError(f"unusable result: {against} updates against, {left} % left")
+    return max(against for against, _ in results), max(left for _, left in results)
+
+
 def main():
     root, run_dir, vdd, vcm, header, netlist = environment()
 
@@ -60,15 +71,14 @@ def main():
     # Judge each comparator's updates
     codes, _, time, vectors = read_codes(run_dir / "codes.txt", vdd, NODES)
     print(f"loop: codes {' '.join(str(code) for code in codes)}")
-    worst_against, worst_left = 0, 0.0
+    results = []
     for comparator in ("a", "b"):
         difference = vectors[f"calp_{comparator}"] - vectors[f"caln_{comparator}"]
         balance = state[f"calp_{comparator}"] - state[f"caln_{comparator}"]
         steps = distances(time, difference, balance, comparator)
         print(f"loop: {comparator} distance from balance, mV: " + " ".join(f"{1e3 * s:.2f}" for s in steps))
-        against, left = judge(steps)
-        worst_against = max(worst_against, against)
-        worst_left = max(worst_left, left)
+        results.append(judge(steps))
+    worst_against, worst_left = worst(results)
     print(f"loop_updates_against = {worst_against}")
     print(f"loop_offset_left_pct = {worst_left:.1f}")
 

@@ -49,11 +49,17 @@ def one_sided_power(samples):
     return power
 
 
-def sfdr_db(samples):
-    """Signal power over the largest other bin (DC excluded), in dB."""
+def sfdr_db(samples, expected_bin):
+    """Signal power in expected_bin over the largest other bin (DC excluded), in dB.
+
+    The largest bin must be the expected one, so that a bench driven at another
+    frequency, or a spur above the signal, fails instead of being measured.
+    """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size < 8:
         raise ValueError("need a one-dimensional record of at least 8 samples")
+    if not 1 <= expected_bin < samples.size / 2:
+        raise ValueError(f"bin {expected_bin} lies outside 1 to {samples.size // 2 - 1}")
 
     # Find the signal bin
     power = one_sided_power(samples)
@@ -70,6 +76,10 @@ def sfdr_db(samples):
                 f"signal in bin {signal_bin} leaks {power[neighbour] / signal:.2e} of its power "
                 f"into bin {neighbour}, so the record is not coherent")
 
+    # Require the signal where the bench puts it
+    if signal_bin != expected_bin:
+        raise ValueError(f"the largest bin is {signal_bin}, not the expected signal bin {expected_bin}")
+
     # Take the largest spur
     spurs = np.delete(power[1:], signal_bin - 1)
     spur = max(float(np.max(spurs)), signal * 1e-30)
@@ -81,6 +91,8 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", default="sampler_samples.txt",
                         help="sample file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--count", type=int, default=64, help="number of samples expected")
+    parser.add_argument("--bin", type=int, default=31, dest="signal_bin",
+                        help="bin in which the signal must lie, in cycles per record")
     arguments = parser.parse_args(argv)
 
     path = Path(arguments.file)
@@ -90,7 +102,7 @@ def main(argv=None):
     print(f"spectrum: reading {arguments.count} samples from {path}", file=sys.stderr)
     try:
         samples = read_samples(path, arguments.count)
-        sfdr, signal_bin = sfdr_db(samples)
+        sfdr, signal_bin = sfdr_db(samples, arguments.signal_bin)
     except (OSError, ValueError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from scola.linearity import code_error_lsb, gain_error_pct, ideal_codes
+from scola.linearity import check_slope, code_error_lsb, gain_error_pct, ideal_codes
 
 LEVELS = np.linspace(-1.1, 1.1, 8)
 
@@ -56,3 +56,37 @@ def test_garbled_codes_fail(codes):
 def test_flat_levels_fail():
     with pytest.raises(ValueError):
         code_error_lsb(np.zeros(8), ideal_codes(LEVELS))
+
+
+def test_slope_near_ideal_is_accepted():
+    print("checking that the ideal slope and one 9 % off are accepted")
+    ideal = 1024 / 2.4
+    assert check_slope(LEVELS, ideal_codes(LEVELS)) == pytest.approx(ideal, rel=0.005)
+    levels = np.linspace(-1.0, 1.0, 8)
+    assert check_slope(levels, np.round(512 + levels * ideal * 0.91)) == pytest.approx(0.91 * ideal, rel=0.005)
+    assert check_slope(levels, np.round(512 + levels * ideal * 1.09)) == pytest.approx(1.09 * ideal, rel=0.005)
+
+
+@pytest.mark.parametrize("gain", [0.5, 0.89, 1.11, 2.0])
+def test_slope_far_from_ideal_fails(gain):
+    print(f"checking that a gain of {gain} is refused")
+    # keep the levels narrow so that twice the gain still fits in ten bits
+    levels = np.linspace(-0.5, 0.5, 8)
+    codes = np.round(512 + levels * 1024 / 2.4 * gain)
+    assert code_error_lsb(levels, codes) < 1
+    with pytest.raises(ValueError, match="off the ideal"):
+        check_slope(levels, codes)
+
+
+def test_swapped_inputs_fail_the_slope():
+    print("checking that falling codes are refused")
+    codes = ideal_codes(-LEVELS)
+    assert code_error_lsb(LEVELS, codes) < 1
+    with pytest.raises(ValueError, match="swapped"):
+        check_slope(LEVELS, codes)
+
+
+def test_garbled_codes_fail_the_slope():
+    print("checking that a missing code fails the slope check")
+    with pytest.raises(ValueError):
+        check_slope(LEVELS, ideal_codes(LEVELS)[:7])

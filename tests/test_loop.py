@@ -57,3 +57,28 @@ def test_garbled_calibration_file_fails(tmp_path):
         read_state(path)
     with pytest.raises(FileNotFoundError):
         read_state(tmp_path / "missing.txt")
+
+
+@pytest.mark.parametrize("results", [
+    [(0, 21.0), (2, 33.8)],
+    [(2, 33.8), (0, 21.0)],
+])
+def test_worst_of_two_takes_the_larger_in_either_order(results):
+    print(f"checking the worst of {results}")
+    assert loop.worst(results) == (2, pytest.approx(33.8))
+
+
+@pytest.mark.parametrize("results", [
+    [(3, 10.0), (0, 45.0)],
+    [(0, 45.0), (3, 10.0)],
+])
+def test_worst_takes_each_figure_from_its_own_comparator(results):
+    print(f"checking that count and share are picked apart in {results}")
+    assert loop.worst(results) == (3, pytest.approx(45.0))
+
+
+@pytest.mark.parametrize("results", [[], [(0, float("nan")), (0, 20.0)], [(0, -5.0), (0, 20.0)]])
+def test_worst_of_nothing_or_garbage_fails(results):
+    print(f"checking that {results} is refused")
+    with pytest.raises(ValueError):
+        loop.worst(results)

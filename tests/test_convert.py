@@ -1,0 +1,131 @@
+"""Tests of the converter bench's readers"""
+
+import numpy as np
+import pytest
+
+from scola import convert
+from scola.convert import CYCLES, PERIOD, OBSERVED, conversion_start, read_codes, short_residues, worst_residue
+
+VDD = 1.8
+STEP = 50e-12
+
+
+def write_wrdata(path, time, vectors, names):
+    """Write vectors as ngspice wrdata does: a time column before every value column."""
+    columns = []
+    for name in names:
+        columns += [time, vectors[name]]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def coded_run(codes, open_last=False):
+    """Waveforms of one valid pulse per code in cycle 12, with other data on the bus outside each pulse."""
+    stop = conversion_start(len(codes)) + PERIOD
+    time = np.arange(0, stop, STEP)
+    vectors = {name: np.zeros_like(time) for name in OBSERVED + ["vin_p", "vin_n"]}
+    for index, code in enumerate(codes):
+        rise = conversion_start(index) + 12 * PERIOD
+        fall = stop + 1 if open_last and index == len(codes) - 1 else rise + PERIOD
+        inside = (time >= rise) & (time < fall)
+        before = (time >= rise - PERIOD) & (time < rise)
+        vectors["valid"][inside] = VDD
+        for bit in range(10):
+            vectors[f"data{bit}"][inside] = VDD * ((code >> bit) & 1)
+            # the complement sits on the bus just before the pulse
+            vectors[f"data{bit}"][before] = VDD * (1 - ((code >> bit) & 1))
+        tracking = (time >= conversion_start(index) + 0.5 * PERIOD) & (time < conversion_start(index) + 1.5 * PERIOD)
+        vectors["sample"][tracking] = VDD
+    return time, vectors
+
+
+def test_codes_are_read_most_significant_bit_first(tmp_path):
+    print("checking bit order and the count of valid pulses")
+    codes = [1, 512, 0b1000000110]
+    time, vectors = coded_run(codes)
+    path = write_wrdata(tmp_path / "codes.txt", time, vectors, OBSERVED + ["vin_p", "vin_n"])
+    read, instants, _, _ = read_codes(path, VDD)
+    assert list(read) == codes
+    assert len(instants) == len(codes)
+    assert instants[1] == pytest.approx(conversion_start(1) + 1.5 * PERIOD, abs=2 * STEP)
+
+
+def test_codes_are_read_inside_the_valid_pulse(tmp_path):
+    print("checking that the bus is read between the valid edges, not before them")
+    time, vectors = coded_run([0b0101010101])
+    path = write_wrdata(tmp_path / "codes.txt", time, vectors, OBSERVED + ["vin_p", "vin_n"])
+    assert list(read_codes(path, VDD)[0]) == [0b0101010101]
+
+
+def test_open_valid_pulse_fails(tmp_path):
+    print("checking a valid pulse that outlasts the run")
+    time, vectors = coded_run([5, 6], open_last=True)
+    path = write_wrdata(tmp_path / "codes.txt", time, vectors, OBSERVED + ["vin_p", "vin_n"])
+    with pytest.raises(ValueError, match="does not end"):
+        read_codes(path, VDD)
+
+
+def test_missing_or_short_file_fails(tmp_path):
+    print("checking a missing file and one with too few columns")
+    with pytest.raises(FileNotFoundError):
+        read_codes(tmp_path / "none.txt", VDD)
+    time, vectors = coded_run([5])
+    path = write_wrdata(tmp_path / "codes.txt", time, vectors, OBSERVED)
+    with pytest.raises(ValueError, match="columns"):
+        read_codes(path, VDD)
+
+
+def firing_run(count, residues, other=5e-3):
+    """Clocks of X at 12 T and of Y at 11 T, plates at residue when X fires and at other elsewhere."""
+    stop = conversion_start(count) + PERIOD
+    time = np.arange(0, stop, STEP)
+    vectors = {name: np.zeros_like(time) for name in convert.RESIDUE_NODES}
+    difference = np.full_like(time, other)
+    for index in range(count):
+        x, y = ("clk_a", "clk_b") if index % 2 == 0 else ("clk_b", "clk_a")
+        fire_x = conversion_start(index) + 12 * PERIOD + 0.3e-9
+        fire_y = conversion_start(index) + 11 * PERIOD + 0.3e-9
+        vectors[x][(time >= fire_x) & (time < fire_x + 0.5 * PERIOD)] = VDD
+        vectors[y][(time >= fire_y) & (time < fire_y + 0.5 * PERIOD)] = VDD
+        difference[(time >= fire_x - 1e-9) & (time < fire_x + 1e-9)] = residues[index]
+    vectors["top_p"] = 0.9 + difference / 2
+    vectors["top_n"] = 0.9 - difference / 2
+    return time, vectors
+
+
+def test_residue_is_read_at_each_calibrating_firing():
+    print("checking the plates at X's firing in cycle 12, A and B in turn")
+    residues = [1e-5, -2e-5, 3e-5, -4e-5]
+    time, vectors = firing_run(4, residues)
+    assert short_residues(time, vectors, 4) == pytest.approx(residues, abs=1e-9)
+
+
+def test_missing_calibrating_firing_fails():
+    print("checking a conversion whose X never fires")
+    time, vectors = firing_run(3, [1e-5] * 3)
+    third = time >= conversion_start(2) + 11.5 * PERIOD
+    vectors["clk_a"][third] = 0
+    with pytest.raises(ValueError, match="conversion 2"):
+        short_residues(time, vectors, 3)
+
+
+@pytest.mark.parametrize("residues", [[1e-4, -3e-4], [-3e-4, 1e-4]])
+def test_worst_residue_in_either_order(residues):
+    print(f"checking the worst of {residues}")
+    assert worst_residue(residues) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("residues", [[], [1e-4, np.nan]])
+def test_worst_residue_of_nothing_or_garbage_fails(residues):
+    with pytest.raises(ValueError):
+        worst_residue(residues)
+
+
+def test_missing_common_mode_fails(monkeypatch, tmp_path):
+    print("checking that a missing SIGNOFF_VCM stops the bench")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_VCM", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_VCM"):
+        convert.environment()
