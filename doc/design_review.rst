@@ -124,3 +124,102 @@ the plan's droop budget and its benches allowed them.
        comparator, at a DC level of 0.37 V that leaves a residue on the plates when the short
        closes, and counts the updates that move either comparator away from its balance (none
        allowed) and the share of the offset left, at tt and ss_cold.
+
+Third review
+------------
+
+A review of the landed benches found ten faults in the benches themselves, several of which moved
+figures. Each was repaired before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The hold bench and the calibration pre-run drive top_p and top_n from an ideal 0.9 V
+       through 50 ohm, while in the converter they are floating top plates of about 4.4 pF joined
+       by cal_short only for the calibrating firing. Kickback and the short's charge injection
+       never reached the residual offset figures.
+     - unknown until measured
+     - Measured with ``make hold-network``: the hold bench rebuilt on the converter's own
+       top-plate network (both arrays at the reset code through their drivers, the bootstrapped
+       switches sampling the input before every ordinary firing, cal_short closed for every
+       calibrating firing) against the plain bench at tt and ss_cold.
+     - R3_1_RESULT
+   * - R3-2
+     - The loop rows could not see the fault that they were written for. All 13 updates of the loop
+       run are coarse and the run ends 1 to 1.5 mV from balance, so a bias of up to about 1.5 mV at
+       the calibrating firing passes both rows.
+     - hides a fault
+     - The convert bench prints the largest top-plate difference at the decision instant of every
+       calibrating firing (``short_residue_mv``), held to half the 0.1 mV fine step, because the
+       loop settles on that residue as a bias. loop_progress is held to 50 %, the 33.8 % at ss_cold
+       plus one coarse step, which a pump at three quarters of its step fails. The loop bench sees
+       the direction and size of every update, but no bias smaller than a coarse step.
+     - Rows ``short_residue`` (every corner) and ``loop_progress``.
+   * - R3-3
+     - The hold bench applied 10 forced coarse updates but counted 8, because the last two landed
+       in the gain ramp and stepped back. The coarse step read about 25 % low, and gain, fine step
+       and droop 1 to 2 % off. The synthetic test had exactly 8 updates, so it could not see this.
+     - wrong figures
+     - The deck states its phase lengths once as parameters, and its pulse counts follow from
+       them, so the 10 forced updates of each comparator fall inside the forced phase.
+     - ``tests/test_offset.py`` reads the deck's own phase lengths for its synthetic run, and
+       checks that every forced pulse and each of the 200 updates lies inside its phase.
+   * - R3-4
+     - sampler, sampler_stress and short loaded each bottom-plate half with 100 ohm to an ideal
+       vref or vss, 3 to 20 times stronger than the small driver slices.
+     - hides a fault
+     - The three benches load the arrays with the real dac_driver at the reset code. This showed a
+       real fault: tracking kicks the bottom plates about 0.2 V below ground, and the output
+       devices, whose gates swung to dvdd, saw 2.0 V from gate to drain at tt and 2.15 V at
+       1.89 V and -40 C. The driver's second stage now runs from vref.
+     - Row ``sampler_stress`` at every corner, on the real drivers.
+   * - R3-5
+     - convert accepted any slope, so a DAC at half gain or swapped inputs passed code_error_lsb,
+       and it took 0.9 V when the common mode was missing.
+     - hides a fault
+     - convert fails on a slope of zero or below or one more than 10 % off 1024 codes per 2.4 V,
+       and reads every corner setting without a default.
+     - ``tests/test_linearity.py`` and ``tests/test_convert.py``.
+   * - R3-6
+     - The spectrum took the largest bin as the signal, so a bench at another coherent bin passed.
+     - hides a fault
+     - The signal must lie in bin 31 of 64, given on the post command.
+     - ``tests/test_spectrum.py``, with a coherent record at bin 29 that fails against 31.
+   * - R3-7
+     - switch_ron and top_load started their worst at 0 and kept the larger, so a NaN or a negative
+       result printed 0, which met the limit.
+     - hides a fault
+     - Both start from the first value and quit with an error on any value that is not finite and
+       positive.
+     - Rows ``switch_ron`` and ``top_parasitic``; a forced negative and a forced NaN each failed
+       the run.
+   * - R3-8
+     - The offset test gave the same difference whether the code subtracted or added the two
+       residuals, and read_codes and the loop's worst of A and B had no test.
+     - untested code
+     - A same-sign pair, a read_codes test (bit order, valid edge, count, open pulse, missing
+       file) and the worst of two in both orders.
+     - ``tests/test_offset.py``, ``tests/test_convert.py`` and ``tests/test_loop.py``.
+   * - R3-9
+     - The whole ``signoff run`` took 242 CPU minutes, 76 % of them in the 60 hold runs, which
+       is over the time a 2-core CI machine has.
+     - blocks landing
+     - The hold bench runs 574 cycles in place of 770 with the trapezoidal method and the KLU
+       solver, which read the same figures as gear to 0.0001 mV at tt and ss_cold. The power bench
+       and the converter decks also use KLU (the same power to 0.001 uW), and the converter
+       benches' calibration pre-run takes 100 updates, enough for the nominal sample.
+     - The user time of ``signoff run`` that ``.ci/run`` prints: R3_9_RESULT.
+   * - R3-10
+     - ``make convert``, tried as a new user would, printed no codes and ended in an error, because
+       signoff sim exits non-zero while model_agreement is not printed yet.
+     - misleads users
+     - It prints each level with its code and the figures, and succeeds when the bench's own run
+       finished with a code error printed. A failed conversion still fails.
+     - ``make convert`` on the final tree: codes 34 to 989, 0.607 LSB, exit 0.

@@ -63,3 +63,59 @@ Top-plate parasitic over its budget
    share of the offset down. The cost is a raw offset of 6.4 to 6.8 mV rms over ten samples, over
    the 5 mV budget; the calibration still cancels it (residual at most 0.18 mV), and the excess
    stands in the open items.
+
+Hold bench over the CI time budget
+   One hold run took about 300 s of CPU at tt, and the 60 runs of a whole sign-off made up three
+   quarters of its 242 CPU minutes, more than a 2-core CI machine can finish in time. The bench
+   now spends fewer cycles on its three ramps (574 cycles in place of 770) and runs the
+   trapezoidal method with the KLU solver, which read the same offsets and steps as the gear
+   method to 0.0001 mV at tt and ss_cold. Four faster settings were tried and dropped because they
+   moved the figures: a 1 ns step ceiling lost the raw ramp's flip altogether, a transient
+   tolerance (trtol) of 20 and a reltol of 3e-4 each moved a residual by 0.05 to 0.6 mV, and device
+   bypass read 0.15 mV of droop where there is none.
+
+Pin jogs drawn from the wrong side of their via pads
+   The first drawing of the comparator core had 152 met1 width errors and 1392 via1 enclosure
+   errors, because each source pin's jog started on the far side of its via pad. Drawing the jog
+   from the pad's outer edge to the contact column cleared DRC.
+
+Calibration nodes shorted by the spine assignment
+   Spine tracks were first handed out in alphabetical order of net name, which put calp's spine on
+   the right and shorted calp to caln, so LVS saw the two reset switches as parallel devices. The
+   left-hand spine now goes to the net whose pins lie on the left.
+
+Offset from an unbalanced drawing
+   With comparators A and B mirrored about a vertical axis and each comparator drawn as one row of
+   devices, fn carried 23 fF and fp 27 fF after extraction, and the core decided a +1.17 mV input
+   the wrong way. Each comparator is now drawn symmetric about its own axis, with every pair of
+   nets on shared tracks (15.15 and 15.09 fF), and A and B are mirrored about the horizontal axis.
+   An interdigitated pair was tried too, and it unbalanced the fn and fp wiring in the same way.
+
+Top-plate wiring over its share
+   The first drawing put 14.3 fF of wiring on top_p, which would have pushed the top-plate
+   parasitic past 100 fF. Gate contacts faced away from the channel, and a 30 um track ran the
+   length of the core. Contacts on the channel side and one met3 track for top_p and top_n on the
+   mirror axis bring it to 2.26 fF (95.6 fF for the whole top plate at ss_hot, extracted).
+
+Pump steps lost in the extracted wiring
+   On the extracted core the pump's fine step is 1.43 to 1.47 mV input-referred, twelve times its
+   budget, because 10 to 15 fF of wiring sits on up_p, dn_p, upc_p and dnc_p, nodes designed around
+   a 1.5 fF capacitor. The hold bench with -22 mV injected then reads a 0.65 to 0.73 mV residual at
+   tt. Grouping the branch devices closer brought up_p only from 15.2 to 11.2 fF. This is not fixed
+   yet: the pump's steps must be set by drawn capacitors large enough that wiring does not
+   dominate them, with a smaller swing or a larger calibration capacitor to keep the step, and the
+   branches redrawn with shared diffusion.
+
+DAC driver gates over-stressed by the bottom-plate kick
+   Loaded by the real dac_driver in place of 100 ohm stand-ins, the sampler stress bench read
+   2.0 V from gate to drain on a 32-unit slice at tt and 2.07 V at ff_cold. When tracking starts,
+   the top plate steps by up to 1.6 V and kicks the bottom plates about 0.2 V below ground, while
+   the output gates swung to dvdd. Doubling the slices' NMOS brought tt to 1.895 V but left ff_cold
+   at 1.972 V. The second stage now runs from vref, so both output gates swing 0 to 1.2 V, and each
+   output NMOS is 2.5 times wider to keep its resistance. The worst stress is 1.938 V at ff_cold,
+   on the clock buffer, and the largest DAC half still settles in 3.60 ns at ss_cold.
+
+Loop rows blind to a bias at the short
+   The loop rows could not see a bias below about 1.5 mV at the calibrating firing, because all of
+   the run's updates are coarse and it ends 1 to 1.5 mV from balance, so no decision changes. The
+   convert bench now reads the top-plate residue at every calibrating firing directly.

@@ -46,6 +46,26 @@ vin_n -> [bootstrap_switch] -> top_n -+-    comparator B + pump B     |
 | data[9:0] | output | offset-binary code, 512 at zero input |
 | valid | output | high for one cycle at the end of every conversion, when data is loaded |
 
+## Layout
+
+![Comparator core](doc/cmp_core_layout.png)
+
+The comparator core is the one drawn block. `tools/draw_cmp_core.py` draws it with gdstk from the
+device sizes of its three netlists (`make layout` writes `build/layout/cmp_core.gds`, which is never
+committed), and `make layout-png` draws the picture above. The core measures 57.70 by 248.52 um,
+14340 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-23 at 16:02
+UTC). Comparator B is the mirror image of A about the horizontal axis, where top_p and top_n run on
+one met3 track, and each comparator is symmetric about its own vertical axis. The calibration
+capacitors lie at both ends, side by side for each comparator. The main and calibration pairs are
+not yet interdigitated, and clock and pump tracks cross the calibration nodes without shields.
+
+`signoff/cmp_core.toml` holds the drawn core alone: DRC in KLayout and Magic, LVS in Netgen, the
+extraction, its decision time for a 0.5 LSB input (at most 4 ns at every corner, from the
+timing budget of the architecture) and one planted layout fault, an lvt device drawn without its
+lvtn layer, which LVS must catch. The converter's benches in `signoff/scola.toml` still simulate
+the core's schematic, because on the extracted core the calibration pump's steps are twelve times
+too large (see the open items).
+
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/scola.toml`, started on 2026-12-23
@@ -114,19 +134,26 @@ Two commands do all the set-up on a fresh machine with the tools below on the pa
 
 ```
 make convert   # builds the controller for d_cosim and converts the eight DC levels at tt, printing the codes
-make check     # builds everything, runs the tests, runs signoff on signoff/scola.toml and prints the open items
+make check     # builds everything, runs the tests, runs signoff on each configuration in signoff/ and prints the open items
 ```
 
 `make tables` writes the gm/ID and inverter delay tables that the device sizes were read from
-(build/tables). `make logic-test` runs the controller test in Verilator. One bench at one corner
-runs with `signoff sim signoff/scola.toml BENCH --corner tt`.
+(build/tables). `make logic-test` runs the controller test in Verilator. `make layout` draws the
+comparator core. One bench at one corner runs with `signoff sim signoff/scola.toml BENCH --corner
+tt`. `make check` prints the user and system CPU time of each `signoff run`.
+
+Two longer runs stay out of CI, and their results are written down. `make crossings` runs each
+block's shortest bench at the corners that the specification's ranges allow beyond the five
+locked ones and writes the generated Corner crossings document. `make hold-network` runs the hold
+bench at tt and ss_cold on the converter's own top-plate network against its 50 ohm sources.
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Verilator, Yosys with read_slang, Icarus Verilog,
-Python 3 with numpy and pytest (requirements.txt), GNU make and g++, and the sky130A PDK under
-`$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification
-and the project's own rows in `signoff/scola.toml`. The last line of `signoff run` gives the
+Python 3 with numpy, pytest and gdstk (requirements.txt), Magic, Netgen and KLayout, GNU make and
+g++, and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges
+every row of the specification and the project's own rows in `signoff/scola.toml` and
+`signoff/cmp_core.toml`. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending` with its reason.
 
@@ -138,6 +165,7 @@ The documents in doc/ are:
 |---|---|
 | Design review | faults found in the plan, their fixes and the runs that cover them |
 | Design failures | design failures met on the way, with cause and fix |
+| Corner crossings | block benches at the crossings beyond the locked corners (generated) |
 
 The open items, every row, cell and fault not yet met or built, stand in `signoff/pending`, which
 `make check` prints.
