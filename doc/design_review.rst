@@ -150,7 +150,14 @@ figures. Each was repaired before the core was drawn.
        top-plate network (both arrays at the reset code through their drivers, the bootstrapped
        switches sampling the input before every ordinary firing, cal_short closed for every
        calibrating firing) against the plain bench at tt and ss_cold.
-     - R3_1_RESULT
+     - Not closed. The tt run (``make hold-network``, 2026-12-23 16:37 to 17:39 UTC, residual ramp of
+       +-0.5 mV) moved both residuals by +0.083 mV (A 0.052 to 0.136 mV, B 0.010 to 0.094 mV) and
+       left the offset difference at 0.042 mV. The move equals four cycles of the residual ramp's
+       slope, and the raw offsets moved by four cycles of the raw ramp (8.0 mV), which points to the
+       network delivering the ramp late rather than to a moved balance, but the lag is not
+       explained. At ss_cold the network run's decisions fell as the input rose, so that
+       comparison failed. The hold bench keeps its 50 ohm sources, and the case stands in the open
+       items.
    * - R3-2
      - The loop rows could not see the fault that they were written for. All 13 updates of the loop
        run are coarse and the run ends 1 to 1.5 mV from balance, so a bias of up to about 1.5 mV at
@@ -215,7 +222,8 @@ figures. Each was repaired before the core was drawn.
        solver, which read the same figures as gear to 0.0001 mV at tt and ss_cold. The power bench
        and the converter decks also use KLU (the same power to 0.001 uW), and the converter
        benches' calibration pre-run takes 100 updates, enough for the nominal sample.
-     - The user time of ``signoff run`` that ``.ci/run`` prints: R3_9_RESULT.
+     - The user and system time of each ``signoff run`` that ``.ci/run`` prints, given in the README
+       with the run that made it.
    * - R3-10
      - ``make convert``, tried as a new user would, printed no codes and ended in an error, because
        signoff sim exits non-zero while model_agreement is not printed yet.
