@@ -68,65 +68,44 @@ too large (see the open items).
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/scola.toml`, started on 2026-12-23
-at 06:00 UTC on the commit that added this table (verdict SIGNOFF OPEN: every failing row stands in
-`signoff/pending`). All were simulated on the schematics with estimated wire loads; nothing is
-extracted yet, and the model does not exist yet. "Worst" is the worst value over the five corners
-(tt, ss_hot, ff_cold, ss_cold, ff_hot) and, where the row has them, over the mismatch samples.
+The figures below come from single bench runs of `signoff sim` on 2026-12-23 between 15:00 and
+17:45 UTC, each named with its bench and corner, on the schematics (the converter's benches still
+simulate the comparator core's schematic, see the open items) unless they say extracted. The whole
+`signoff run` of both configurations ran in `.ci/run` on a fresh clone of commit da8cd92, started
+at 17:41 UTC. Its table is left in `build/signoff/scola/spec/table.md`, and `make check` prints
+it.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| convert_tt: code error of eight DC levels, tt | at most 2 LSB | 0.464 LSB | tt | schematic |
-| convert: code error, every corner | at most 2 LSB | 0.464 LSB | tt (0.405 to 0.464) | schematic |
-| gain_error (reported) | none | 1.527 to 2.362 % | | schematic |
-| residual_offset, 10 samples | at most 0.5 mV | 0.175 mV | ss_hot sample 1 | schematic (the row asks for extracted layout) |
-| offset_difference, 10 samples | at most 0.7 mV | 0.233 mV | ss_hot sample 1 | schematic (the row asks for extracted layout) |
-| offset_before_cal (reported) | none | 14.5 mV | largest of 50 runs | schematic |
-| comparator_noise, an estimate from .noise | at most 0.6 mV | 0.336 mV | ss_hot | schematic |
-| sampler_sfdr | at least 68 dB | 93.0 dB | ff_hot | schematic |
-| power | at most 600 uW | 200.0 uW | tt | schematic, synthesised controller as kit cells |
-| logic_bench, logic_reset | 0 | 0, 0 | | RTL in Verilator and Icarus |
+| convert_tt: code error of eight DC levels | at most 2 LSB | 0.607 LSB | convert, tt | schematic |
+| gain_error (reported) | none | 1.767 % | convert, tt | schematic |
+| short_residue: top-plate difference at the calibrating firings | at most 0.05 mV | 0.015 mV at tt, 0.031 mV at ff_hot | convert | schematic |
+| residual_offset | at most 0.5 mV | 0.021 to 0.105 mV | hold, tt, 2 samples | schematic (the row asks for extracted layout) |
+| offset_difference | at most 0.7 mV | 0.084 mV | hold, tt, 2 samples | schematic (the row asks for extracted layout) |
+| residual with -22 mV injected | at most 0.5 mV | 0.65 to 0.73 mV | hold, tt | extracted core, not met |
+| cal_reach: reach of 80 coarse and 120 fine updates | at least 35 mV | 57 to 67 mV | hold, tt and ss_cold | schematic |
+| comparator_noise, an estimate from .noise | at most 0.6 mV | 0.308 mV | noise, ss_hot | extracted core |
+| top_parasitic | at most 100 fF | 95.6 fF | top_load, ss_hot | extracted core |
+| decision_time: 0.5 LSB input | at most 4 ns | 3.69 ns | core_decision, ss_cold | extracted core |
+| sampler_stress | at most 1.95 V | 1.938 V | sampler_stress, every corner, ff_cold worst | schematic, real DAC drivers |
+| dac_settle | at most 4 ns | 3.60 ns | driver_settle, every corner, ss_cold worst | schematic |
+| sampler_sfdr | at least 68 dB | 96.3 dB | sampler, tt | schematic, real DAC drivers |
+| power | at most 600 uW | 197.6 uW | power, tt | schematic, synthesised controller as kit cells |
 | sndr, model_agreement | | not measured | | the model is not built |
 | logic_setup_slack, logic_hold_slack, logic_routing | | not measured | | the controller is not routed |
 
-Rows of the project's own, from the design reviews and the architecture's block budgets:
+On the extracted core the calibration pump's fine step is 1.43 to 1.47 mV input-referred against
+0.10 to 0.12 mV in the calibration budget (hold, tt), because the wiring on its switched nodes is
+ten times its designed capacitance. This is why the converter's benches do not use the extracted
+core yet.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| cal_inject_pos, cal_inject_neg: residual with +22 mV and -22 mV injected | at most 0.5 mV | 0.142 mV | ff_hot |
-| cal_droop: droop over the 400 ns hold, 10 samples | at most 0.025 mV | 0.0003 mV | ff_hot sample 7 |
-| dac_settle: largest DAC half to 0.25 LSB | at most 4 ns | 3.59 ns | ss_cold |
-| sampler_stress: largest Vgs, Vgd or Vds of a 1.8 V device at 0.2 V overrange | at most 1.95 V | 1.938 V | ff_cold |
-| switch_ron: bootstrapped switch over 0.3 to 1.5 V | at most 100 ohm | 80.2 ohm | ss_hot |
-| top_parasitic: top-plate parasitic of one side | at most 100 fF | 98.5 fF | ss_hot |
-| short_ron: cal_short at 0.9 V | at most 900 ohm | 663 ohm | ss_cold |
-| loop_updates: updates away from balance in the converter | 0 | 0 | tt, ss_cold |
-| loop_progress: offset left after the converter's updates | at most 100 % | 33.8 % | ss_cold |
-| cdac_capacitance_scaling: 256-unit instance against one unit | 255 to 257 | 256.0 | tt |
-| cdac_mismatch_scaling: spread against the square root of the count | 0.8 to 1.25 | 0.981 to 1.035 | tt, 2 samples |
+### CPU time
 
-The same run printed these figures with no row. The fine pump step is 0.097 to 0.147 mV
-input-referred over the corners, the samples and the injected offsets, against 0.10 to 0.12 mV in
-the calibration budget; the coarse step is 0.31 to 0.55 mV. The raw offsets of both comparators
-over the ten samples are 6.4 to 6.8 mV rms by corner, against a budget of 5 mV sigma. Both misses
-stand in `signoff/pending`.
-
-### Run time of each bench at tt
-
-Seconds of one run at tt in the same signoff run, with up to eight runs sharing the machine's
-eight cores; each ngspice run is one thread.
-
-| Bench | Seconds | Bench | Seconds |
-|---|---|---|---|
-| convert | 303 | power | 275 |
-| hold (one sample) | 195 | sampler | 167 |
-| loop | 399 | logic | 30 |
-| sampler_stress | 19 | driver_settle | 7 |
-| switch_ron | 7 | top_load | 4 |
-| short | 2 | noise | 2 |
-| cdac_units | 1 | | |
-
-The whole `signoff run` took 38 minutes on eight cores.
+Each `signoff run` is timed by `make check`. In the CI run above, `signoff/cmp_core.toml` used
+130 s of user CPU. For `signoff/scola.toml` the hold runs alone took about 270 s each with eight
+runs sharing the machine's eight cores (13639 s over the first 52 runs, from their run folders'
+file times), and the five convert runs 3107 s in all, so the whole run is well over the 170
+minutes that a 2-core CI machine allows. This stands in the open items.
 
 ## Getting started
 
