@@ -79,7 +79,7 @@ it.
 |---|---|---|---|---|
 | convert_tt: code error of eight DC levels | at most 2 LSB | 0.607 LSB | convert, tt | schematic |
 | gain_error (reported) | none | 1.767 % | convert, tt | schematic |
-| short_residue: top-plate difference at the calibrating firings | at most 0.05 mV | 0.015 mV at tt, 0.031 mV at ff_hot | convert | schematic |
+| short_residue: top-plate difference at the calibrating firings | at most 0.05 mV | 0.056 mV at ss_cold, not met | convert, every corner, CI run | schematic |
 | residual_offset | at most 0.5 mV | 0.021 to 0.105 mV | hold, tt, 2 samples | schematic (the row asks for extracted layout) |
 | offset_difference | at most 0.7 mV | 0.084 mV | hold, tt, 2 samples | schematic (the row asks for extracted layout) |
 | residual with -22 mV injected | at most 0.5 mV | 0.65 to 0.73 mV | hold, tt | extracted core, not met |
@@ -102,10 +102,12 @@ core yet.
 ### CPU time
 
 Each `signoff run` is timed by `make check`. In the CI run above, `signoff/cmp_core.toml` used
-130 s of user CPU. For `signoff/scola.toml` the hold runs alone took about 270 s each with eight
-runs sharing the machine's eight cores (13639 s over the first 52 runs, from their run folders'
-file times), and the five convert runs 3107 s in all, so the whole run is well over the 170
-minutes that a 2-core CI machine allows. This stands in the open items.
+130 s of user CPU, and `signoff/scola.toml` 26445 s of user and 113 s of system CPU (3799 s wall
+on eight cores), far over the 170 minutes that a 2-core CI machine allows. The hold runs took
+about 270 s each with eight runs sharing the machine (13639 s over the first 52 runs, from their
+run folders' file times), and the five convert runs 3107 s in all. The verdict of that run was
+SIGNOFF FAIL on one new row, short_residue, which now stands in the open items with its figure.
+The CPU time stands there too.
 
 ## Getting started
 
