@@ -9,6 +9,7 @@ import numpy as np
 from scola.calibrate import calibrate
 from scola.kit import run_ngspice, transient_control
 from scola.linearity import check_slope, code_error_lsb, gain_error_pct
+from scola.offset import rising_edges
 from scola.waveforms import read_wrdata
 
 PERIOD = 15.38e-9
@@ -152,18 +153,13 @@ def short_residues(time, vectors, count):
     """
     residues = []
     for index in range(count):
-        clock = vectors["clk_a" if index % 2 == 0 else "clk_b"]
-        half = 0.5 * (np.max(clock) + np.min(clock))
+        edges = rising_edges(time, vectors["clk_a" if index % 2 == 0 else "clk_b"])
         start = conversion_start(index) + 11.5 * PERIOD
         stop = conversion_start(index) + 12.5 * PERIOD
-        above = clock > half
-        edges = np.flatnonzero(~above[:-1] & above[1:] & (time[1:] > start) & (time[1:] <= stop))
+        edges = edges[(edges > start) & (edges <= stop)]
         if len(edges) != 1:
             raise ValueError(f"conversion {index}: expected one calibrating firing, found {len(edges)} clock edges")
-        edge = edges[0]
-        fraction = (half - clock[edge]) / (clock[edge + 1] - clock[edge])
-        instant = time[edge] + fraction * (time[edge + 1] - time[edge])
-        residues.append(np.interp(instant, time, vectors["top_p"]) - np.interp(instant, time, vectors["top_n"]))
+        residues.append(np.interp(edges[0], time, vectors["top_p"]) - np.interp(edges[0], time, vectors["top_n"]))
     return np.array(residues)
 
 
