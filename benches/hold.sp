@@ -91,13 +91,15 @@ xlb1n lb cmp_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * reltol=1e-3 the ss_cold residual read 1.3 mV where 1e-4 reads 0.03 mV.
 * Trapezoidal steps and the KLU solver read the same offsets as gear to
 * 0.0001 mV at tt and ss_cold in about two thirds of the time.
-.options method=trap klu interp reltol=1e-4
+* The steps are left to the truncation error up to 5 ns, and the file holds
+* the solver's own points, because interp with a step ceiling writes garbage.
+.options method=trap klu reltol=1e-4
 .save v(phase) v(ip1) v(ip2) v(in1) v(in2) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b)
 + v(xcore.calp_a) v(xcore.caln_a) v(xcore.calp_b) v(xcore.caln_b)
 
 .control
 set num_threads=1
-tran 0.25n $&tstop
+tran 0.25n $&tstop 0 5n
 wrdata hold.txt v(phase) v(ip2)-v(ip1)-v(in2)+v(in1) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b)
 + v(xcore.calp_a)-v(xcore.caln_a) v(xcore.calp_b)-v(xcore.caln_b)
 .endc
