@@ -23,7 +23,7 @@ tables: setup
 # The bench's own log decides, because signoff sim also fails on rows that convert
 # does not print yet (model_agreement). A run that stops prints no finished line.
 CONVERT_LOG := build/convert/spec/convert/tt/command.log
-convert: setup cosim
+convert: setup cosim layout
 	@rm -rf build/convert
 	@$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0 -j 2 --out build/convert || true
 	@echo "Converter bench log ($(CONVERT_LOG)):"
@@ -33,12 +33,12 @@ convert: setup cosim
 
 # Block benches at the corner crossings, written to doc/crossings.rst
 .PHONY: crossings
-crossings: setup
+crossings: setup layout
 	$(PYTHON) tools/crossings.py --jobs 2
 
 # Hold at tt and ss_cold on the converter's top-plate network against its 50 ohm sources
 .PHONY: hold-network
-hold-network: setup
+hold-network: setup layout
 	PYTHONPATH=. $(PYTHON) tools/hold_network.py --corners tt,ss_cold
 
 # Comparator core layout and its picture
@@ -57,14 +57,13 @@ CONFIGS := signoff/cmp_core.toml $(CONFIG)
 TIMED_RUN := TIMEFORMAT="signoff: %U s user and %S s system CPU, %R s wall"; time $(SIGNOFF) run
 
 check: setup all layout test logic-test
-	@status=0; for config in $(CONFIGS); do \
-		bash -c '$(TIMED_RUN) "$$0"' $$config || status=1; \
-	done; \
+	@status=0; $(MAKE) --no-print-directory signoff-run || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 signoff-run: all layout
 	@status=0; for config in $(CONFIGS); do \
 		bash -c '$(TIMED_RUN) "$$0"' $$config || status=1; \
+		$(PYTHON) tools/bench_times.py $$config || status=1; \
 	done; exit $$status
 
 pending:

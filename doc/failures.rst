@@ -119,3 +119,16 @@ Loop rows blind to a bias at the short
    The loop rows could not see a bias below about 1.5 mV at the calibrating firing, because all of
    the run's updates are coarse and it ends 1 to 1.5 mV from balance, so no decision changes. The
    convert bench now reads the top-plate residue at every calibrating firing directly.
+
+Hold waveforms corrupted by a step ceiling
+   A trial of hold with a 1 ns and a 2 ns step ceiling read raw offsets with no flip, because with
+   the interp option and an explicit ceiling ngspice 45 writes values in the hundreds of volts
+   into the file. The earlier rejection of a 1 ns ceiling came from this file, not from the
+   circuit. Hold now writes the solver's own points and lets the step grow to 5 ns between
+   events, which cut a schematic run at tt from 124 to 86 s of CPU.
+
+Device bypass breaks the calibration hold
+   With ngspice's device bypass, hold at tt read a droop of 0.054 mV in place of 0.00001 mV and
+   an offset difference of 0.25 mV. Bypass reuses a device's last evaluation while its terminals
+   move less than the tolerances, and in hold the calibration nodes move by far less than that,
+   which is the likely cause. Bypass is not used.

@@ -16,7 +16,7 @@ COARSE_UPDATES = 40
 NODES = ["calp_a", "caln_a", "calp_b", "caln_b"]
 
 
-def calibration_deck(header, netlist, root, vdd, vcm, updates=UPDATES):
+def calibration_deck(header, netlist, vdd, vcm, updates=UPDATES):
     """Deck of cmp_core on a zero input: reset, then the updates of both comparators at the bit clock."""
     stop = (RESET_CYCLES + 2 * updates + 2) * PERIOD
     first_a = RESET_CYCLES * PERIOD
@@ -34,7 +34,6 @@ def calibration_deck(header, netlist, root, vdd, vcm, updates=UPDATES):
         "SCOLA comparator core calibration from reset",
         f".include {header}",
         f".include {netlist}",
-        f".include {root}/circuits/cmp_core.spice",
         "",
         "* supplies through 1 ohm, reference through 10 ohm",
         f"vavdd avdd_source 0 {vdd}",
@@ -80,11 +79,11 @@ def read_state(path):
     return {node: float(vectors[node][-1]) for node in NODES}
 
 
-def calibrate(run_dir, header, netlist, root, vdd, vcm):
+def calibrate(run_dir, header, netlist, vdd, vcm):
     """Run the calibration deck in run_dir and return the calibrated node voltages."""
     run_dir = Path(run_dir)
     deck_path = run_dir / "calibration.sp"
-    deck_path.write_text(calibration_deck(header, netlist, root, vdd, vcm))
+    deck_path.write_text(calibration_deck(header, netlist, vdd, vcm))
     print(f"calibrate: running {deck_path}", flush=True)
     run_ngspice(deck_path, run_dir / "calibration.log", timeout=1800)
     state = read_state(run_dir / "calibration.txt")

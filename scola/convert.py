@@ -65,7 +65,6 @@ def deck(header, netlist, root, vdd, vcm, state, levels, probes=()):
         "SCOLA conversion of eight DC levels",
         f".include {header}",
         f".include {netlist}",
-        f".include {root}/circuits/cmp_core.spice",
         f".include {root}/circuits/scola_analog.spice",
         "",
         "* supplies through 1 ohm, reference through 10 ohm",
@@ -188,7 +187,7 @@ def environment():
 
 def main():
     root, run_dir, vdd, vcm, header, netlist = environment()
-    state = calibrate(run_dir, header, netlist, root, vdd, vcm)
+    state = calibrate(run_dir, header, netlist, vdd, vcm)
     deck_path = run_dir / "convert.sp"
     levels = input_levels()
     deck_path.write_text(deck(header, netlist, root, vdd, vcm, state, levels, RESIDUE_PROBES))

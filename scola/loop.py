@@ -61,7 +61,7 @@ def main():
     root, run_dir, vdd, vcm, header, netlist = environment()
 
     # Find the balance, then start the converter off it
-    state = calibrate(run_dir, header, netlist, root, vdd, vcm)
+    state = calibrate(run_dir, header, netlist, vdd, vcm)
     deck_path = run_dir / "loop.sp"
     levels = np.full(CONVERSIONS, LEVEL_V)
     deck_path.write_text(deck(header, netlist, root, vdd, vcm, shifted(state), levels, PROBES))
