@@ -63,7 +63,9 @@ xcmp top_p top_n clk_a clk_b pump_a pump_b coarse_a coarse_b low cmp_a cmp_b vre
 .control
 set num_threads=1
 save v(top_p) v(top_n)
-tran 0.1n 13.2u 0 0.2n
+* A 1 ns step ceiling lets the error control take long steps in the hold phases.
+* Against a 0.2 ns ceiling it moved the held values by under 7 uV.
+tran 0.1n 13.2u 0 1n
 
 * Read each held value
 * Two conversions let the boost capacitors settle, then one value is read at

@@ -132,3 +132,11 @@ Device bypass breaks the calibration hold
    an offset difference of 0.25 mV. Bypass reuses a device's last evaluation while its terminals
    move less than the tolerances, and in hold the calibration nodes move by far less than that,
    which is the likely cause. Bypass is not used.
+
+Converter decks sensitive to the step ceiling
+   A 2 ns step ceiling in the converter deck lowered the short residue at ss_cold from 56 to
+   47 uV, so that figure depends on the time step, and the converter and loop decks keep their
+   100 ps ceiling. Only the calibration pre-run, whose final node voltages are all that is used,
+   runs with 2 ns. The sampler bench's ceiling went from 0.2 ns to 1 ns, which moved SFDR by
+   under 0.1 dB at tt, ss_cold and ff_hot and cut a run from about 315 to 143 s, where 3 ns moved
+   it by 0.85 dB at ss_cold.

@@ -13,6 +13,9 @@ RESET_CYCLES = 8
 # balances well inside 40 coarse updates, so the pre-run stops at 100.
 UPDATES = 100
 COARSE_UPDATES = 40
+# Only the final node voltages are kept, so the steps may grow to 2 ns between
+# firings. The short residue of the converter decks needs their 100 ps ceiling.
+CEILING = "2n"
 NODES = ["calp_a", "caln_a", "calp_b", "caln_b"]
 
 
@@ -69,7 +72,8 @@ def calibration_deck(header, netlist, vdd, vcm, updates=UPDATES):
         ".ic " + " ".join(f"v(xcore.{node})=0" for node in NODES),
         "",
     ]
-    lines += transient_control(" ".join(f"v(xcore.{node})" for node in NODES), stop, "calibration.txt")
+    lines += transient_control(" ".join(f"v(xcore.{node})" for node in NODES), stop, "calibration.txt",
+                               CEILING)
     return "\n".join(lines) + "\n"
 
 

@@ -45,8 +45,13 @@ def corner_header(corner):
     return "\n".join(lines) + "\n"
 
 
-def transient_control(saved, stop, outfile):
-    """Closing lines of a converter-level deck: tolerance, one thread, a transient and its wrdata file."""
+def transient_control(saved, stop, outfile, ceiling=None):
+    """Closing lines of a converter-level deck: tolerance, one thread, a transient and its wrdata file.
+
+    Without a ceiling every step is capped at the 100 ps print step.
+    """
+    # Leave .options interp out, because ngspice 45 writes corrupted output when it meets a ceiling
+    limit = f" 0 {ceiling}" if ceiling else ""
     return [
         "* sub-millivolt decisions need tighter tolerances than the default",
         ".options reltol=1e-4 klu",
@@ -54,7 +59,7 @@ def transient_control(saved, stop, outfile):
         ".control",
         "set num_threads=1",
         "save " + saved,
-        f"tran 100p {stop:.6g}",
+        f"tran 100p {stop:.6g}{limit}",
         f"wrdata {outfile} " + saved,
         ".endc",
         ".end",

@@ -1,9 +1,12 @@
 """Tests of the converter bench's readers"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from scola import convert
+from scola.calibrate import CEILING, calibration_deck
 from scola.convert import CYCLES, PERIOD, OBSERVED, conversion_start, read_codes, short_residues, worst_residue
 
 VDD = 1.8
@@ -129,3 +132,25 @@ def test_missing_common_mode_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_VCM", raising=False)
     with pytest.raises(RuntimeError, match="SIGNOFF_VCM"):
         convert.environment()
+
+
+def transient_line(text):
+    """The tran line of a deck."""
+    lines = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert len(lines) == 1
+    return lines[0].split()
+
+
+def test_converter_deck_keeps_the_fine_step_ceiling():
+    # the short residue at ss_cold fell from 56 to 47 uV with a 2 ns ceiling
+    text = convert.deck("header.spice", "cells.spice", Path("/root"), VDD, 0.9,
+                        {"calp_a": 1.2, "caln_a": 1.2, "calp_b": 1.2, "caln_b": 1.2}, convert.input_levels())
+    assert transient_line(text)[1:] == ["100p", f"{conversion_start(len(convert.input_levels())) + PERIOD:.6g}"]
+    assert "interp" not in text
+
+
+def test_calibration_deck_has_a_ceiling_and_no_interpolation():
+    text = calibration_deck("header.spice", "cells.spice", VDD, 0.9)
+    words = transient_line(text)
+    assert words[3:] == ["0", CEILING]
+    assert "interp" not in text
