@@ -43,47 +43,57 @@ xkp coarse_n coarse avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xkn coarse_n coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * calp raised on outn, lowered on outp
-* The fine capacitor is the smallest MOS capacitor. With the junctions of its
-* three switches it moves calp - caln by 0.54 mV a step at tt (0.48 to 0.56 mV
-* over the corners). The coarse capacitor adds 2 mV.
-xpup up_p idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcup vss up_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkup upc_p coarse_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xccup vss upc_p vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* Each branch is drawn on one diffusion (share switch, fine capacitor,
+* precharge switch) with its coarse select and coarse capacitor beside it, so
+* that the drawn capacitors and not the wiring set the steps. The up nodes
+* (1.0 to 1.8 V) use p-channel gate to vss, inverted over their whole swing.
+* The down nodes (0 to 1.4 V) use low-Vt n-channel gate to avdd, which stays
+* inverted up to about 1.4 V where regular Vt would fade out near vref.
+* Fine capacitors are 4 fF, about 7.5 fF a node with junctions and wiring
+* (1.35 mV on calp - caln a step). Coarse capacitors are 20 fF, about 3.5 fine
+* steps, so that the coarse step stays inside the gain check's range at ff_cold.
 * Share switches are regular Vt at 0.5 um. In hold each node has one n and one
 * p switch off with zero Vgs towards a precharged rail, the same on both nodes,
 * so their leakage is common mode.
-xtup calp enb_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdp dn_p idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdp avdd dn_p avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkdp dnc_p coarse dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xccdp avdd dnc_p avdd avdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xtdp calp ena dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup calp enb_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.08 pd=1.42 ps=0.38
+xcup up_p vss up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.08 as=0.153 pd=0.38 ps=0.73
+xpup up_p idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xkup upc_p coarse_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xccup upc_p vss upc_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.6 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xtdp calp ena dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.105 pd=1.42 ps=0.5
+xcdp dn_p avdd dn_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.105 as=0.153 pd=0.5 ps=0.73
+xpdp dn_p idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xkdp dnc_p coarse dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xccdp dnc_p avdd dnc_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5.6 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 
 * caln raised on outp, lowered on outn
-xpun up_n idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcun vss up_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkun upc_n coarse_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xccun vss upc_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xtun caln ena_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdn dn_n idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdn avdd dn_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkdn dnc_n coarse dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xccdn avdd dnc_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xtdn caln enb dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun caln ena_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.08 pd=1.42 ps=0.38
+xcun up_n vss up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.08 as=0.153 pd=0.38 ps=0.73
+xpun up_n idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xkun upc_n coarse_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xccun upc_n vss upc_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.6 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xtdn caln enb dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.105 pd=1.42 ps=0.5
+xcdn dn_n avdd dn_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.105 as=0.153 pd=0.5 ps=0.73
+xpdn dn_n idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xkdn dnc_n coarse dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5.6 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 
 * Reset to vref
-* Low-Vt p switches charge 5 pF from ground to vref well within eight cycles.
-* Once rst_n is high their gates sit 0.5 V or more above both terminals.
-xrp calp rst_n vref avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrn caln rst_n vref avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Low-Vt p switches of 8 um bring 10 pF from ground to within 1 mV of vref in
+* eight cycles at ss_cold (4 um left it 80 mV short).
+* Once rst_n is high their gates sit about 0.4 V or more above both terminals.
+xrp calp rst_n vref avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrn caln rst_n vref avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Calibration capacitors
-* 600 um2 of n-channel gate (5 pF) sets the step against the smallest pump
-* capacitor. The p-channel part keeps the nodes capacitive below about 0.5 V,
-* where the n-channel part leaves inversion, as at start-up from ground.
-xcpn vss calp vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 1200 um2 of n-channel gate (10 pF). The larger this node, the lower the
+* pair's gain for a given step and the narrower the range of calp - caln it
+* must cover, and with it the change of the step over that range, since each
+* step moves calp - caln by (avdd -+ (calp - caln)) times the share ratio.
+* The p-channel part keeps the nodes capacitive below about 0.5 V, where the
+* n-channel part leaves inversion, as at start-up from ground.
+xcpn vss calp vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xcpp avdd calp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcnn vss caln vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcnn vss caln vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xcnp avdd caln avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends cal_pump

@@ -5,8 +5,7 @@
 * 1 um at minimum length discharges fn and fp to vdd/2 in 1.1 ns at ss_hot
 * with the integration capacitors below (noise bench)
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Sets the calibration pair's current. At 0.7 um the pair moves the offset by
-* 0.22 to 0.25 mV per mV of calp - caln (hold bench, ss_cold) and still reaches 40 mV
+* Sets the calibration pair's current
 xtailc tailc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Main pair
@@ -18,9 +17,14 @@ xtailc tailc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.121
 xm1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Calibration pair, a quarter of the main pair's width at its length
-xc1 fn calp tailc vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xc2 fp caln tailc vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* Calibration pair
+* Narrow and long, so that its gain is only 0.085 to 0.13 mV of offset per mV
+* of calp - caln (extracted hold bench, every corner, +-22 mV injected) and
+* the pump's 1.35 mV step on calp - caln comes to 0.12 mV (ss_hot) to 0.2 mV
+* (ff_cold) at the input. Regular Vt spreads the step less over the corners
+* than low Vt did, 1.6 against 1.9 times from ss_hot to ff_cold.
+xc1 fn calp tailc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc2 fp caln tailc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Integration capacitors
 * About 60 fF each while fn and fp are above threshold. They set the

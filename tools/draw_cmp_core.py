@@ -23,23 +23,26 @@ INNER_LABELS = {
     "outp_a": "outp_a", "outn_a": "outn_a", "outp_b": "outp_b", "outn_b": "outn_b",
 }
 SHARED = {"top_p", "top_n", "vss", "avdd", "vref", "rst_n"}
+BRANCH_NODES = {"up_p", "up_n", "dn_p", "dn_n", "upc_p", "upc_n", "dnc_p", "dnc_n"}
+CALIBRATION_NODES = {"calp_a", "caln_a"}
 
 # Rows of comparator A, bottom to top. Each row is mirror symmetric about
 # x = 0: the centre devices sit on the axis, and each pair left|right is listed
 # from the axis outwards. Comparator B is A mirrored about a horizontal axis
 # just above the last row, whose pins face down but for the input pair's gates,
 # so that top_p and top_n run on that axis. A suffix /2 draws one of two
-# parallel half-width fingers.
+# parallel half-width fingers, and devices joined by + share one diffusion
+# in series (pump branches facing up only).
 ROWS = [
     ("n", "", "xpump_a.xcpn|xpump_a.xcnn", "up"),
     ("p", "", "xpump_a.xcpp|xpump_a.xcnp xpump_a.xrp|xpump_a.xrn", "up"),
     ("n", "xpump_a.xd1n xpump_a.xd2n xpump_a.xi1n xpump_a.xi2n xpump_a.xi3n xpump_a.xkn",
-     "xpump_a.xtdp|xpump_a.xtdn xpump_a.xkdp|xpump_a.xkdn xpump_a.xpdp|xpump_a.xpdn "
-     "xpump_a.xccup|xpump_a.xccun xpump_a.xcup|xpump_a.xcun "
+     "xpump_a.xtdp+xpump_a.xcdp+xpump_a.xpdp|xpump_a.xtdn+xpump_a.xcdn+xpump_a.xpdn "
+     "xpump_a.xkdp+xpump_a.xccdp|xpump_a.xkdn+xpump_a.xccdn "
      "xpump_a.xb1n|xpump_a.xa1n xpump_a.xb2n|xpump_a.xa2n xpump_a.xb3n|xpump_a.xa3n xpump_a.xb4n|xpump_a.xa4n", "up"),
     ("p", "xpump_a.xd1p xpump_a.xd2p xpump_a.xi1p xpump_a.xi2p xpump_a.xi3p xpump_a.xkp",
-     "xpump_a.xtup|xpump_a.xtun xpump_a.xkup|xpump_a.xkun xpump_a.xpup|xpump_a.xpun "
-     "xpump_a.xccdp|xpump_a.xccdn xpump_a.xcdp|xpump_a.xcdn "
+     "xpump_a.xtup+xpump_a.xcup+xpump_a.xpup|xpump_a.xtun+xpump_a.xcun+xpump_a.xpun "
+     "xpump_a.xkup+xpump_a.xccup|xpump_a.xkun+xpump_a.xccun "
      "xpump_a.xb1p|xpump_a.xa1p xpump_a.xb2p|xpump_a.xa2p xpump_a.xb3p|xpump_a.xa3p xpump_a.xb4p|xpump_a.xa4p", "up"),
     ("p", "",
      "xcmp_a.xip/2|xcmp_a.xip/2 xcmp_a.xlt/2|xcmp_a.xlt/2 xcmp_a.xr1|xcmp_a.xr2 xcmp_a.xlp1|xcmp_a.xlp2 xba1p|xda1p xba2p|xda2p", "up"),
@@ -79,6 +82,7 @@ class Device:
     model: str
     w: float
     l: float
+    members: tuple = ()
 
 
 # Read the netlists
@@ -233,6 +237,81 @@ def draw_unit(device, taps, gate_up=True, sd_up=True):
     return shapes, x, implants, polarity
 
 
+def draw_chain(devices):
+    """Draw devices in series on one diffusion from x = 0 behind a left tap,
+    each inner region shared by its two neighbours; returns what draw_unit
+    returns."""
+    shapes = Shapes()
+    first = devices[0]
+    polarity = "p" if "pfet" in first.model else "n"
+    width = first.w
+    implants = []
+    x = EDGE
+
+    # Nets of the regions between the gates, from the left
+    regions = [None] * (len(devices) + 1)
+    for n, (left, right) in enumerate(zip(devices, devices[1:])):
+        shared = ({left.drain, left.source} & {right.drain, right.source}).pop()
+        regions[n + 1] = shared
+    regions[0] = first.source if first.drain == regions[1] else first.drain
+    last = devices[-1]
+    regions[-1] = last.source if last.drain == regions[-2] else last.drain
+
+    # Left tap
+    implant = draw_tap(shapes, x, max(width, TAP_WIDTH), first.body, polarity, True)
+    x += TAP_WIDTH + TAP_GAP
+    implants.append((implant, 0, x - TAP_GAP / 2))
+    device_left = x - TAP_GAP / 2
+    diff_left = x
+
+    # Gates, with each inner region wide enough to keep its pin line 0.14 from
+    # the gate pin lines on either side
+    columns, gate_left = [(diff_left + 0.145, -1)], diff_left + SD_EXTENSION
+    for n, device in enumerate(devices):
+        length = device.l
+        gate_x = snap(gate_left + length / 2)
+        shapes.add("poly", gate_left, -0.13, gate_left + length, width + 0.13)
+        shapes.add("poly", gate_x - 0.165, width + 0.13, gate_x + 0.165, width + 0.60)
+        shapes.add("licon", gate_x - 0.085, width + 0.35, gate_x + 0.085, width + 0.52)
+        shapes.add("npc", gate_x - 0.185, width + 0.25, gate_x + 0.185, width + 0.62)
+        shapes.add("li", gate_x - 0.085, width + 0.27, gate_x + 0.085, width + 0.60)
+        shapes.add("mcon", gate_x - 0.085, width + 0.35, gate_x + 0.085, width + 0.52)
+        shapes.add("met1", gate_x - 0.145, width + 0.26, gate_x + 0.145, width + 0.61)
+        shapes.add("via1", gate_x - 0.075, width + 0.36, gate_x + 0.075, width + 0.51)
+        shapes.pins.append((device.gate, gate_x, snap(width + 0.275), True))
+        if "lvt" in device.model:
+            shapes.add("lvtn", gate_left - 0.18, -0.18, gate_left + length + 0.18, width + 0.18)
+        gate_left += length
+        if n + 1 < len(devices):
+            following = devices[n + 1]
+            region = max(SD_EXTENSION, 0.88 - min(length, following.l))
+            if "lvt" in device.model or "lvt" in following.model:
+                region = max(region, 0.5)
+            region = snap(region)
+            columns.append((snap(gate_left + region / 2), 0))
+            gate_left += region
+    diff_right = snap(gate_left + SD_EXTENSION)
+    columns.append((diff_right - 0.145, 1))
+    shapes.add("diff", diff_left, 0, diff_right, width)
+
+    # Region columns; the outer two jog outwards like a single device's
+    for net, (column, side) in zip(regions, columns):
+        low, high = contact_column(shapes, column, 0, width)
+        shapes.add("met1", column - 0.115, low, column + 0.115, high)
+        if side:
+            pin_x = column + side * PIN_JOG
+            shapes.add("met1", pin_x + side * 0.13, high - 0.32, column - side * 0.115, high)
+        else:
+            pin_x = column
+            shapes.add("met1", column - 0.145, high - 0.32, column + 0.145, high)
+        pin_pad(shapes, net, pin_x, low, high, True)
+
+    x = diff_right + PIN_JOG - 0.145 + LINE / 2 + EDGE
+    device_right = x
+    implants.append(("psdm" if polarity == "p" else "nsdm", device_left, device_right))
+    return shapes, snap(x), implants, polarity
+
+
 # Place rows and route channels
 
 def mirror_name(name):
@@ -241,6 +320,9 @@ def mirror_name(name):
 
 
 def make_device(word, devices):
+    if "+" in word:
+        members = tuple(make_device(part, devices)[0] for part in word.split("+"))
+        return dataclasses.replace(members[0], name=word, members=members), ("left",)
     name, _, split = word.partition("/")
     if name == "dummy":
         model, width, length = DUMMY
@@ -255,6 +337,8 @@ def make_device(word, devices):
 
 def draw_facing(device, taps, facing):
     """In a row that faces down, only the input pair's gates leave upwards."""
+    if device.members:
+        return draw_chain(device.members)
     if facing == "up":
         return draw_unit(device, taps)
     return draw_unit(device, taps, gate_up=device.gate in ("top_p", "top_n"), sd_up=False)
@@ -302,9 +386,10 @@ def build(devices):
             left_word, right_word = word.split("|")
             left, _ = make_device(left_word, devices)
             right, _ = make_device(right_word, devices)
-            for field in ("drain", "gate", "source", "body"):
-                partner[getattr(left, field)] = getattr(right, field)
-                partner[getattr(right, field)] = getattr(left, field)
+            for one, other in zip(left.members or [left], right.members or [right]):
+                for field in ("drain", "gate", "source", "body"):
+                    partner[getattr(one, field)] = getattr(other, field)
+                    partner[getattr(other, field)] = getattr(one, field)
 
         # Align the tops of the devices so that every pin line is short
         shapes, pins = [], []
@@ -349,7 +434,13 @@ def channel_slots(pins, partner):
     top = "top_p" in sides
     if top:
         done |= {"top_p", "top_n"}
-    first = [net for net in ("vss", "avdd") if net in sides]
+    # Keep the pump branch nodes on the lowest tracks, where their pin lines
+    # are shortest, and hold the calibration nodes between vss and avdd, so
+    # that no clock track runs beside either
+    branch = sorted(net for net in sides if net.rpartition("/")[2] in BRANCH_NODES)
+    calibration = sorted(net for net in sides if net in CALIBRATION_NODES)
+    first = branch + [net for net in ("vss",) if net in sides] + calibration
+    first += [net for net in ("avdd",) if net in sides]
     for net in first + sorted(sides):
         if net in done:
             continue
@@ -396,6 +487,9 @@ def route(rects, rows, partner, axis):
         free = [s for s in free if other == net or s <= -2.0]
         slot = snap(min(free, key=lambda s: abs(s - wanted)))
         taken.append(slot)
+        # Leave the slots beside a calibration spine empty
+        if net in CALIBRATION_NODES:
+            taken += [slot - SPINE_PITCH, slot + SPINE_PITCH]
         if other == net:
             spines[net] = [slot, -slot]
         else:
@@ -470,7 +564,7 @@ def main():
 
     # Check that every device is placed once
     words = [word for _, centre, pairs, _ in ROWS for word in (centre + " " + pairs.replace("|", " ")).split()]
-    placed = [word.partition("/")[0] for word in words if word != "dummy"]
+    placed = [part.partition("/")[0] for word in words if word != "dummy" for part in word.split("+")]
     placed += [mirror_name(name) for name in placed]
     fingers = {name: placed.count(name) for name in set(placed)}
     missing = sorted(set(devices) - set(fingers))
