@@ -150,14 +150,15 @@ figures. Each was repaired before the core was drawn.
        top-plate network (both arrays at the reset code through their drivers, the bootstrapped
        switches sampling the input before every ordinary firing, cal_short closed for every
        calibrating firing) against the plain bench at tt and ss_cold.
-     - Not closed. The tt run (``make hold-network``, 2026-12-23 16:37 to 17:39 UTC, residual ramp of
-       +-0.5 mV) moved both residuals by +0.083 mV (A 0.052 to 0.136 mV, B 0.010 to 0.094 mV) and
-       left the offset difference at 0.042 mV. The move equals four cycles of the residual ramp's
-       slope, and the raw offsets moved by four cycles of the raw ramp (8.0 mV), which points to the
-       network delivering the ramp late rather than to a moved balance, but the lag is not
-       explained. At ss_cold the network run's decisions fell as the input rose, so that
-       comparison failed. The hold bench keeps its 50 ohm sources, and the case stands in the open
-       items.
+     - Closed at tt and ss_cold on the schematic core. The first network bench opened the
+       bootstrapped switches for only 2.3 ns, shorter than their boosted gate takes to rise, so
+       the plates lagged the input by cycles at tt and never tracked at ss_cold. With a sample
+       window from 0.55 to 0.85 of a cycle, the short held closed through the updates as sar_logic
+       holds it, and the offsets read against the held plate difference, no residual or difference
+       moved by more than 0.024 mV (A at ss_cold, read to +-0.021 mV; difference +0.001 mV at tt
+       and +0.002 mV at ss_cold), so the hold bench keeps its 50 ohm sources. Runs of
+       ``tools/hold_network.py`` on 2026-12-23 between 21:30 and 22:40 UTC, residual ramp of
+       +-0.5 mV. ``tests/test_hold_network.py`` checks the windows and the deck's vectors.
    * - R3-2
      - The loop rows could not see the fault that they were written for. All 13 updates of the loop
        run are coarse and the run ends 1 to 1.5 mV from balance, so a bias of up to about 1.5 mV at
@@ -219,9 +220,10 @@ figures. Each was repaired before the core was drawn.
        is over the time a 2-core CI machine has.
      - blocks landing
      - The hold bench runs 574 cycles in place of 770 with the trapezoidal method and the KLU
-       solver, which read the same figures as gear to 0.0001 mV at tt and ss_cold. The power bench
-       and the converter decks also use KLU (the same power to 0.001 uW), and the converter
-       benches' calibration pre-run takes 100 updates, enough for the nominal sample.
+       solver, which read the same figures as gear to 0.0001 mV at tt and ss_cold, and its steps
+       may grow to 5 ns between events. The power bench and the converter decks also use KLU (the
+       same power to 0.001 uW), the converter benches' calibration pre-run takes 100 updates with
+       steps of up to 2 ns, and the sampler bench's step ceiling is 1 ns in place of 0.2 ns.
      - The user and system time of each ``signoff run`` that ``.ci/run`` prints, given in the README
        with the run that made it.
    * - R3-10
@@ -231,3 +233,36 @@ figures. Each was repaired before the core was drawn.
      - It prints each level with its code and the figures, and succeeds when the bench's own run
        finished with a code error printed. A failed conversion still fails.
      - ``make convert`` on the final tree: codes 34 to 989, 0.607 LSB, exit 0.
+
+Change to the calibration pair and pump
+---------------------------------------
+
+The drawn core departs from the architecture in one place. The architecture gives each comparator a
+calibration pair four times smaller than its main pair, with a pump whose fine step comes from its
+smallest switched node. Drawn that way, the wiring on the switched nodes made the fine step twelve
+times its budget. The pump now shares charge from drawn capacitors (4 fF fine and 20 fF coarse,
+about 2.3 fF of wiring each) onto 10 pF calibration nodes, and the calibration pair is a
+regular-Vt 0.84/0.8 um pair with a gain of 0.085 to 0.13 mV of offset per mV of calp - caln. The
+pins, the timing, the two-speed sign-sign loop and the reset to vref are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Effect
+     - Figure
+     - Where it stands
+   * - Fine step, input-referred, against the calibration budget's 0.10 to 0.12 mV
+     - 0.117 mV at ss_hot to 0.198 mV at ff_cold with +-22 mV injected, extracted hold
+     - Over the budget at every corner but ss_hot. The window between a reach of at least 35 mV at
+       ss_hot and a coarse step inside the gain check's range at ff_cold sets it. Its effect on
+       SNDR and on the steady-state offset is for the model to show (open item fine_step).
+   * - Core area
+     - 18851 um2 against 14340 um2
+     - The 10 pF capacitors take most of it.
+   * - Reset of 10 pF from ground within eight cycles (DR2)
+     - 1.199 V at ss_cold with 8 um reset switches
+     - Covered by every hold run, which starts with the calibration nodes at ground.
+
+This change has not yet had the independent review that a change to the architecture needs, by a
+reviewer with no part in it. It stands in the open items as architecture_review.

@@ -98,13 +98,22 @@ Top-plate wiring over its share
    mirror axis bring it to 2.26 fF (95.6 fF for the whole top plate at ss_hot, extracted).
 
 Pump steps lost in the extracted wiring
-   On the extracted core the pump's fine step is 1.43 to 1.47 mV input-referred, twelve times its
-   budget, because 10 to 15 fF of wiring sits on up_p, dn_p, upc_p and dnc_p, nodes designed around
-   a 1.5 fF capacitor. The hold bench with -22 mV injected then reads a 0.65 to 0.73 mV residual at
-   tt. Grouping the branch devices closer brought up_p only from 15.2 to 11.2 fF. This is not fixed
-   yet: the pump's steps must be set by drawn capacitors large enough that wiring does not
-   dominate them, with a smaller swing or a larger calibration capacitor to keep the step, and the
-   branches redrawn with shared diffusion.
+   On the first drawn core the pump's fine step was 1.43 to 1.47 mV input-referred, twelve times
+   its budget, because 10 to 15 fF of wiring sat on up_p, dn_p, upc_p and dnc_p, nodes designed
+   around a 1.5 fF capacitor. The hold bench with -22 mV injected read a 0.65 to 0.73 mV residual
+   at tt. Grouping the branch devices closer brought up_p only from 15.2 to 11.2 fF, because its
+   pin lines climbed to tracks at the top of a tall channel. Each branch is now one diffusion
+   with a drawn 4 fF fine and 20 fF coarse capacitor, on the lowest tracks, which leaves about
+   2.3 fF of wiring a node. To keep the step, the calibration capacitors went from 5 to 10 pF and
+   the calibration pair from low-Vt 1.25/0.5 um to regular-Vt 0.84/0.8 um. On the extracted core
+   the residual with +-22 mV injected is now at most 0.271 mV over the five corners.
+
+Calibration pair sized over the corners
+   A low-Vt pair of 0.84/2.7 um gave a 0.04 mV fine step and no flip in the +22 mV gain ramp,
+   0.84/2 um on 7.5 pF reached only 29.4 mV at ss_cold, and 0.84/1.2 um spread its step 1.9 times
+   from ss_hot to ff_cold, so ff_cold's coarse step left the gain ramp's range and ss_hot's reach
+   fell to 34.5 mV. A regular-Vt pair spreads 1.6 times and fits both ends. The reset switches
+   went from 4 to 8 um, because 4 um left 10 pF 80 mV short of vref after eight cycles at ss_cold.
 
 DAC driver gates over-stressed by the bottom-plate kick
    Loaded by the real dac_driver in place of 100 ohm stand-ins, the sampler stress bench read
@@ -140,3 +149,18 @@ Converter decks sensitive to the step ceiling
    runs with 2 ns. The sampler bench's ceiling went from 0.2 ns to 1 ns, which moved SFDR by
    under 0.1 dB at tt, ss_cold and ff_hot and cut a run from about 315 to 143 s, where 3 ns moved
    it by 0.85 dB at ss_cold.
+
+Network hold bench with a sample window too short
+   The first run of the hold bench on the converter's top-plate network moved both residuals by
+   0.083 mV at tt and failed at ss_cold with decisions that fell as the input rose. Its 2.3 ns
+   sample window closed before the bootstrapped gate had risen (1.8 V of about 2.4 V at tt,
+   1.07 V at ss_cold), so the plates lagged the source ramp and the offsets were read against the
+   wrong input. The window now spans 0.55 to 0.85 of a cycle and the offsets are read against
+   the held plate difference.
+
+Calibrating firing before the short had settled
+   At ss_cold the short residue read 0.056 mV against 0.05 mV. The conversion's last residue of
+   about 1 LSB decays through the short with a 2.05 ns time constant (663 ohm on about 2.2 pF,
+   plus the DAC drivers), which leaves only 3.7 time constants before the calibrating firing. The
+   short's NMOS went from 20 to 24 um and its PMOS from 8 to 4 um, which gives 574 ohm at ss_cold
+   and a residue of 0.040 mV, with the top plate at 96.5 fF on the extracted core at ss_hot.

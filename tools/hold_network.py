@@ -5,21 +5,28 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from scola.kit import CORNERS
-from scola.offset import NAMES, analyse, deck_phases, firings
+from scola.offset import NAMES, RAW, RESIDUAL, analyse, deck_phases, firings
 from scola.waveforms import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 HOLD = ROOT / "benches" / "hold.sp"
 SOURCES = ["rip top_p ip2 50", "rin top_n in2 50"]
+RAMP = "v(ip2)-v(ip1)-v(in2)+v(in1)"
+PLATES = "v(top_p)-v(ip1)-v(top_n)+v(in1)"
 EDGE = 0.1e-9
 FIGURES = ["raw", "residual", "fine_step", "coarse_step"]
 
-# Each cycle is split around its firing at the cycle's start. After the capture at
-# 0.5 the plates either track the input through the bootstrapped switches
-# (SAMPLE) or are joined by cal_short for the next calibrating firing (SHORT).
-SAMPLE = (0.80, 0.95)
-SHORT_OPEN = (0.55, 0.75)
+# Both windows open 0.05 T after the capture of the firing before, and the sample
+# window closes 0.15 T (2.3 ns) ahead of the next firing, as the converter's quiet
+# input requires. The boosted gate takes about 2.5 ns to rise at tt and 4 ns at
+# ss_cold, so a shorter window leaves the switch nearly off and the plates lag the
+# input by cycles.
+SAMPLE = (0.55, 0.85)
+SHORT_CLOSE = 0.55
+SHORT_OPEN = 0.5
 
 
 def pwl(points, vdd, period):
@@ -28,26 +35,26 @@ def pwl(points, vdd, period):
     return "\n+ ".join(" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8))
 
 
+def pulse(start, stop, edge):
+    """A high pulse from start to stop, in cycles."""
+    return [(start, 0.0), (start + edge, 1.0), (stop, 1.0), (stop + edge, 0.0)]
+
+
 def controls(phases, vdd, period):
-    """sample_i and short_i: track the input before ordinary firings, join the plates before calibrating ones."""
+    """sample_i and short_i as sar_logic drives them around each firing of the hold run.
+
+    Every firing at cycle k + 1 outside the updates sees an input sampled in cycle k.
+    The calibrating firings fire back to back, and sar_logic closes the short half a
+    cycle before each and opens it a cycle after, so the short stays closed from half a
+    cycle before the first update to the capture of the last.
+    """
     edge = EDGE / period
-    sample = [(0.0, 1.0)]
-    short = [(0.0, 0.0)]
-    sample += [(SAMPLE[1], 1.0), (SAMPLE[1] + edge, 0.0)]
+    first, last = phases["t_coarse"], phases["t_hold"] - 1
+    sample = [(0.0, 0.0)]
     for cycle in range(phases["t_end"]):
-        # a calibrating firing at cycle + 1
-        if phases["t_coarse"] <= cycle + 1 < phases["t_hold"]:
-            if cycle + 1 == phases["t_coarse"]:
-                short += [(cycle + SHORT_OPEN[1], 0.0), (cycle + SHORT_OPEN[1] + edge, 1.0)]
-            else:
-                short += [(cycle + SHORT_OPEN[0], 1.0), (cycle + SHORT_OPEN[0] + edge, 0.0),
-                          (cycle + SHORT_OPEN[1], 0.0), (cycle + SHORT_OPEN[1] + edge, 1.0)]
-        else:
-            if cycle + 1 == phases["t_hold"]:
-                short += [(cycle + SHORT_OPEN[0], 1.0), (cycle + SHORT_OPEN[0] + edge, 0.0)]
-            if cycle > 0:
-                sample += [(cycle + SAMPLE[0], 0.0), (cycle + SAMPLE[0] + edge, 1.0),
-                           (cycle + SAMPLE[1], 1.0), (cycle + SAMPLE[1] + edge, 0.0)]
+        if not first <= cycle + 1 <= last:
+            sample += pulse(cycle + SAMPLE[0], cycle + SAMPLE[1], edge)
+    short = [(0.0, 0.0)] + pulse(first - 1 + SHORT_CLOSE, last + SHORT_OPEN, edge)
     return pwl(sample, vdd, period), pwl(short, vdd, period)
 
 
@@ -94,8 +101,17 @@ def deck(vdd, period=15.38e-9):
     for line in SOURCES:
         if text.count(line + "\n") != 1:
             raise ValueError(f"{HOLD}: expected the line '{line}' once")
+    for marker in (RAMP, ".save ", ".endc"):
+        if text.count(marker) != 1:
+            raise ValueError(f"{HOLD}: expected '{marker}' once")
     text = text.replace(SOURCES[1] + "\n", "")
     text = text.replace(SOURCES[0] + "\n", network(vdd, period, deck_phases(text)) + "\n")
+
+    # Read the offsets against the held plates, since the source moves on after each
+    # sample. The source ramp goes to plates.txt beside them.
+    text = text.replace(RAMP, PLATES)
+    text = text.replace(".save ", ".save v(top_p) v(top_n) ")
+    text = text.replace(".endc", f"wrdata plates.txt v(clk_a) v(clk_b) {RAMP} {PLATES}\n.endc")
     title, body = text.split("\n", 1)
     return title + " (converter top-plate network)\n" + body
 
@@ -114,24 +130,42 @@ def configuration(deck_path):
     ])
 
 
-def run(config, bench, corner, out):
+def run(config, bench, corner, out, span):
     """One nominal run of a bench at one corner; returns each comparator's offsets and steps."""
-    # A residual ramp of +-0.5 mV reads offsets to 0.04 mV, finer than the bench's own.
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
-               "--at", "vos_inject=0", "--at", "res_span=0.002", "--out", str(out), "-j", "1"]
+               "--at", "vos_inject=0", "--at", f"res_span={span:g}", "--out", str(out), "-j", "1"]
     print("hold_network: " + " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     waves = sorted(Path(out).glob(f"spec/{bench}/*/hold.txt"))
     if len(waves) != 1:
         raise RuntimeError(f"{bench} at {corner}: expected one hold.txt under {out}, found {len(waves)}")
     time, vectors = read_wrdata(waves[0], NAMES)
-    return {side: analyse(firings(time, vectors, side), side) for side in ("a", "b")}
+    rows = {side: firings(time, vectors, side) for side in ("a", "b")}
+    plates = waves[0].with_name("plates.txt")
+    if plates.is_file():
+        lag(plates, rows, corner)
+    return {side: analyse(rows[side], side) for side in ("a", "b")}
+
+
+def lag(path, rows, corner):
+    """Print how far the held plates sit from the source ramp at the firings of each ramp."""
+    time, vectors = read_wrdata(path, ["clk_a", "clk_b", "source", "plates"])
+    for side in ("a", "b"):
+        for phase, label in ((RAW, "raw"), (RESIDUAL, "residual")):
+            edges = rows[side]["time"][rows[side]["phase"] == phase]
+            behind = np.interp(edges, time, vectors["plates"]) - np.interp(edges, time, vectors["source"])
+            print(f"hold_network: {corner} {side.upper()} {label} ramp, plates minus source "
+                  f"{1e3 * np.mean(behind):+.4f} mV (from {1e3 * np.min(behind):+.4f} to {1e3 * np.max(behind):+.4f})")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="tt,ss_cold")
     parser.add_argument("--out", default="build/hold_network")
+    # A res_span of 0.001, a residual ramp of +-0.5 mV, reads each residual to within
+    # 0.021 mV (half the ramp's step between two firings of one comparator), well inside
+    # the 0.05 mV that decides the comparison. The bench's own ramp reads to 0.083 mV.
+    parser.add_argument("--res-span", type=float, default=0.001)
     args = parser.parse_args(argv)
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
@@ -142,8 +176,8 @@ def main(argv=None):
         config = out / f"hold_network_{corner}.toml"
         config.write_text(configuration(deck_path.relative_to(ROOT)))
         try:
-            plain = run(config, "hold", corner, out / f"plain_{corner}")
-            joined = run(config, "hold_network", corner, out / f"network_{corner}")
+            plain = run(config, "hold", corner, out / f"plain_{corner}", args.res_span)
+            joined = run(config, "hold_network", corner, out / f"network_{corner}", args.res_span)
         except (RuntimeError, ValueError) as error:
             print(f"hold_network: error: {error}", file=sys.stderr)
             failed = True

@@ -52,12 +52,14 @@ vin_n -> [bootstrap_switch] -> top_n -+-    comparator B + pump B     |
 
 The comparator core is the one drawn block. `tools/draw_cmp_core.py` draws it with gdstk from the
 device sizes of its three netlists (`make layout` writes `build/layout/cmp_core.gds`, which is never
-committed), and `make layout-png` draws the picture above. The core measures 57.70 by 248.52 um,
-14340 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-23 at 16:02
+committed), and `make layout-png` draws the picture above. The core measures 61.70 by 305.52 um,
+18851 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-23 at 22:23
 UTC). Comparator B is the mirror image of A about the horizontal axis, where top_p and top_n run on
-one met3 track, and each comparator is symmetric about its own vertical axis. The calibration
-capacitors lie at both ends, side by side for each comparator. The main and calibration pairs are
-not yet interdigitated, and clock and pump tracks cross the calibration nodes without shields.
+one met3 track, and each comparator is symmetric about its own vertical axis. The 10 pF calibration
+capacitors lie at both ends, side by side for each comparator, and take most of the area. Each pump
+branch (share switch, fine capacitor, precharge switch) is one diffusion with its coarse select and
+coarse capacitor beside it, so that about 2.3 fF of wiring sits on each switched node against its
+drawn 4 fF and 20 fF. The main and calibration pairs are not yet interdigitated.
 
 `signoff/cmp_core.toml` holds the drawn core alone: DRC in KLayout and Magic, LVS in Netgen, the
 extraction, its decision time for a 0.5 LSB input (at most 4 ns at every corner, from the
