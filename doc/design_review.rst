@@ -158,7 +158,10 @@ figures. Each was repaired before the core was drawn.
        moved by more than 0.024 mV (A at ss_cold, read to +-0.021 mV; difference +0.001 mV at tt
        and +0.002 mV at ss_cold), so the hold bench keeps its 50 ohm sources. Runs of
        ``tools/hold_network.py`` on 2026-12-23 between 21:30 and 22:40 UTC, residual ramp of
-       +-0.5 mV. ``tests/test_hold_network.py`` checks the windows and the deck's vectors.
+       +-0.5 mV. ``tests/test_hold_network.py`` checks the windows and the deck's vectors. The
+       same comparison on the extracted core with the drawn pump (``make hold-network``,
+       2026-12-23 22:28 to 22:50 UTC) moved the residuals by -0.042 and -0.007 mV at tt and
+       by -0.014 and -0.017 mV at ss_cold, and the difference by +0.035 and -0.004 mV.
    * - R3-2
      - The loop rows could not see the fault that they were written for. All 13 updates of the loop
        run are coarse and the run ends 1 to 1.5 mV from balance, so a bias of up to about 1.5 mV at

@@ -164,3 +164,15 @@ Calibrating firing before the short had settled
    plus the DAC drivers), which leaves only 3.7 time constants before the calibrating firing. The
    short's NMOS went from 20 to 24 um and its PMOS from 8 to 4 um, which gives 574 ohm at ss_cold
    and a residue of 0.040 mV, with the top plate at 96.5 fF on the extracted core at ss_hot.
+
+Loop bench started too near the balance
+   After the pump change the loop bench counted one update against the balance at ss_cold. Its
+   starting shift of 20 mV on calp - caln had been 4.4 to 5 mV at the input with the old pair, but
+   only about 2.2 mV with the new one, so the run's coarse updates reached the balance and the
+   dither step back was counted. The shift is now 40 mV, 4.4 to 4.6 mV at the input again.
+
+Short residue on the extracted core
+   With the drawn core and the 24/4 um short, the short residue at ss_cold read 0.050 mV, against
+   0.040 mV on the schematic, because the conversions' last residues differ with the calibrated
+   state and 3.7 time constants leave 2.5 % of each. The short's NMOS went to 28 um and its PMOS
+   to 2 um, 500 ohm at ss_cold, with the top plate at 98.3 fF at ss_hot.

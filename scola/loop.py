@@ -11,9 +11,10 @@ from scola.kit import run_ngspice
 # A DC level off a code boundary leaves a residue on the plates when the short closes
 LEVEL_V = 0.37
 CONVERSIONS = 13
-# Calibration-node difference added to each comparator's calibrated state: 4.4 to 5 mV at the input
-# at 0.22 to 0.25 mV per mV of calp - caln (comparator note, hold bench at ss_cold)
-SHIFT_V = 0.02
+# Calibration-node difference added to each comparator's calibrated state: 4.4 to 4.6 mV at the
+# input at 0.11 to 0.115 mV per mV of calp - caln (hold bench's coarse steps at tt and ss_cold),
+# so that the run's coarse updates end short of the balance
+SHIFT_V = 0.04
 PROBES = [f"v(xdut.xcore.{node})" for node in NODES]
 
 
