@@ -267,5 +267,149 @@ pins, the timing, the two-speed sign-sign loop and the reset to vref are unchang
      - 1.199 V at ss_cold with 8 um reset switches
      - Covered by every hold run, which starts with the calibration nodes at ground.
 
-This change has not yet had the independent review that a change to the architecture needs, by a
-reviewer with no part in it. It stands in the open items as architecture_review.
+The independent review that a change to the architecture needs follows.
+
+Review of the calibration pair and pump change
+----------------------------------------------
+
+This review read the specification, the architecture and its design review, this document, Design
+failures, the comparator, pump and core netlists, the hold bench, the offset measurement, both
+sign-off files, the open items and the README. At commit 894b4cc on the extracted core it ran the
+noise bench at ss_hot (2026-12-23 23:38 UTC) and the hold bench at ss_hot with +35 mV and -35 mV
+injected and no mismatch samples (23:38 to 23:43 UTC), and it took DC operating points of the
+calibration pair against the main pair, each with its own tail, drains at 0.75 vdd and schematic
+devices, at the five corners (23:39 and 23:46 UTC). Figures marked (this review) come from those
+runs, and the others from the extracted hold runs with +-22 mV of the previous section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 32 28
+
+   * - ID
+     - Fault or risk
+     - Consequence
+     - Covered by
+   * - R4-1
+     - The +-22 mV injected cases were sized for the plan's +-25 mV reach, not for five times the
+       7 mV raw sigma that cal_reach assumes. With +-35 mV injected at ss_hot (this review) both
+       comparators still cancel the offset within 200 updates, to residuals of 0.021 to 0.146 mV
+       and a difference of 0.083 mV for either sign. At that balance calp - caln is 0.38 to
+       0.41 V, and the calibration path's gain, where the run could read it, has fallen to 0.046
+       to 0.061 mV per mV.
+     - Reach at five sigma is met at ss_hot, with an estimated 4 mV to spare. cal_reach does not
+       measure it. The row multiplies the update counts by the steps at the calibrated point, so
+       the same -35 mV run reads 28.5 and 31.9 mV, under the row's 35 mV, for comparators that
+       have just cancelled 34.5 and 36.5 mV, while a comparator near zero reads 42.7 mV or more.
+       A mismatch sample with a large raw offset can fail the row although it calibrates.
+     - Not covered yet. Rows ``cal_inject_pos`` and ``cal_inject_neg`` inject +-22 mV, and no
+       run shows a five-sigma offset cancelled at any corner but ss_hot.
+   * - R4-2
+     - The hold bench's forced updates always move calp - caln down, which for a positive raw
+       offset is away from the balance, where the gain is lowest. With +35 mV injected at ss_hot
+       (this review) the forced updates moved A's threshold by about 1.8 mV and left B's below
+       1.77 mV, where the gain ramp starts, so the offset measurement quit with "the ramp from
+       1.773 to 8.337 mV has no flip".
+     - The run printed no figure, although both comparators had calibrated (residuals 0.063 and
+       0.146 mV, read from the same waveform file). A mismatch sample near five sigma on the
+       positive side would leave residual_offset, offset_difference, cal_droop and cal_reach
+       unmeasured, so they fail. Failing is right for a check that cannot run, but the fault lies
+       in the bench, not in the design.
+     - Not covered yet. ``tests/test_offset.py`` has no case with a compressed gain.
+   * - R4-3
+     - The input-referred fine step is 0.117 mV (ss_hot) to 0.198 mV (ff_cold) with +-22 mV, and
+       0.068 to 0.076 mV at ss_hot with -35 mV (this review), a spread of 2.9 against the
+       calibration budget's 0.10 to 0.12 mV. The coarse step in the -35 mV run is 0.254 to
+       0.285 mV against about 0.5 mV. No fixed capacitor ratio can hold the step inside the
+       budget while the pair's gain moves this much (R4-5).
+     - With a 0.2 mV step the dither line of the error budget grows from 0.20 to about 0.29 mV
+       rms (DR4), and the total from 0.94 to 0.96 mV, 57.9 dB by the architecture's own sum in
+       place of 58.1 dB. The offset difference of 0.417 mV misses the 0.4 mV stretch. A step
+       below 0.10 mV only slows the tracking, which costs nothing while the droop stays near
+       1e-4 mV.
+     - Not covered yet. The hold bench prints fine_step_mv and coarse_step_mv, but no row holds
+       them, and the open item fine_step leaves the effect to the model, which is not built.
+   * - R4-4
+     - Every update shares a node precharged to avdd onto one calibration node and a node
+       precharged to vss onto the other. The common mode therefore moves by r (avdd/2 - CM)
+       whichever way the decision goes, with r about 7.5e-4 for a fine step. In service the
+       nodes leave the 1.2 V reset level for about avdd/2 (0.855 V at 1.71 V), with a time
+       constant of about 1000 to 1300 updates, 0.4 to 0.5 ms at one update every 400 ns. The hold
+       bench stops after 200 updates, near 1.1 V. This follows from the pump netlist by hand.
+     - At 0.855 V the regular-Vt pair's transconductance is 0.46 (ss_cold) to 0.62 (ss_hot) of
+       its value at 1.2 V, and at those two corners a static correction of 35 mV needs 0.82 to
+       0.85 V of calp - caln in place of 0.30 to 0.34 V (DC check, this review). The transfer stays monotonic up to 61
+       to 67 mV at 1.7 V, so the loop keeps a balance, but no bench measures the gain, steps,
+       reach or noise at the common mode where the loop spends its life. The hold, noise,
+       core_decision and converter benches all run the calibration nodes at 1.1 to 1.2 V. A
+       low-Vt pair has more room below 1.2 V than the new pair.
+     - Not covered yet. The architecture's calibration budget gives the common mode over 10^4
+       updates to the model, which is not built, and the open item model_steady_state does not
+       name the common mode.
+   * - R4-5
+     - The plan made the calibration pair a quarter-width copy of the main pair at its length,
+       so that its gain would follow the main pair over the corners. The regular-Vt 0.84/0.8 um
+       pair does not. Its gain near the balance is 0.085 to 0.13 over the five corners with
+       +-22 mV and 0.046 to 0.061 at ss_hot with +-35 mV (this review), while the static
+       transconductance ratio at 1.2 V spans only 0.113 to 0.130 (DC check, this review).
+     - The steps, the reach and the loop bench's 40 mV start (4.4 to 4.6 mV at the input) depend
+       on the corner and on each comparator's own raw offset. This is the cause of R4-1 and R4-3
+       and needs no change of its own.
+     - The hold bench measures the gain in every run but prints it only in its log. No row holds
+       it.
+   * - R4-6
+     - The calibration pair and its tail add noise to the first stage.
+     - The noise bench reads 0.2955 mV at ss_hot on the extracted core (this review), under the
+       0.5 mV design target and half the 0.6 mV row. With about 0.11 of the main pair's
+       transconductance, the calibration pair adds roughly a tenth to the noise power, 5 % to the
+       rms. The bench holds both calibration nodes at vref, and at 0.855 V the pair carries 0.38
+       of that current (DC check, this review), so its share falls in service. A pair steered by
+       a five-sigma offset was not measured. No change is needed.
+     - Row ``comparator_noise``.
+   * - R4-7
+     - The reset switches are low-Vt 8/0.5 um p-channel devices, not the long-channel regular-Vt
+       switches that DR6 names. The share switches are regular Vt at 0.5 um.
+     - With 10 pF a node the droop over 400 ns is at most 1.3e-4 mV at the five corners and
+       2.3e-4 mV at ss_hot with -35 mV injected (this review), against 0.025 mV. When off, the
+       reset switches' gates sit about 0.4 V or more beyond both terminals at 1.71 V, and further
+       once the common mode falls (R4-4). No change is needed, but the fix column of DR6 is
+       inexact for the reset switches.
+     - Row ``cal_droop`` at every corner with 10 mismatch samples, and rows ``residual_offset``
+       and ``offset_difference`` at ff_hot.
+   * - R4-8
+     - The calibration pair's drains swing by the supply at every firing, and the pump's share
+       switches inject charge onto the calibration nodes.
+     - About 0.3 fF of gate overlap couples roughly 0.05 mV onto each 10 pF node per firing. That
+       is common mode, returns at reset and is under 0.01 mV at the input. The top plates still
+       see only the main pair, which the change left as it was. Every update uses one n-channel
+       and one p-channel share switch, one on each node, so their injection adds to both halves
+       of the step alike. No change is needed.
+     - Rows ``residual_offset`` and ``offset_difference``, whose hold keeps both comparators
+       firing. The main pair's kick stands in the open item kick_at_calibrating_firing and is not
+       changed here.
+   * - R4-9
+     - The core grows from 14340 to 18851 um2, 31 % more, most of it in the four 10 pF
+       capacitors of 1300 um2 of gate each.
+     - The architecture sets no area budget, and the later time-interleaved pair doubles the
+       figure. No change is needed.
+     - ``cmp_core.area_um2`` from the core's own configuration, and the open item datasheet.
+   * - R4-10
+     - cal_reach holds the reach to 35 mV, five times a 7 mV sigma, but raw_offset_sigma_a and
+       raw_offset_sigma_b, which report that sigma, are stretch rows. The raw ramp also steps by
+       4 mV a firing (80 mV over 20 firings), so each raw offset is read to +-2 mV.
+     - If the raw sigma grew past 7 mV, the specification's condition of a reach of at least five
+       sigma would fail with every row met. The last recorded raw offsets, 6.4 to 6.8 mV rms on
+       the schematic (Design failures, Top-plate parasitic over its budget), leave little margin.
+     - Not covered yet.
+   * - R4-11
+     - The README said that the second pair is four times smaller than the main pair, which is
+       now corrected. It still says that the converter benches simulate the core's schematic
+       because the extracted steps are twelve times too large, and its results table and the
+       paragraph below it give figures from before the pump change (the -22 mV case at 0.65 to
+       0.73 mV, cal_reach at 57 to 67 mV on the schematic, short_residue at 0.056 mV, a fine step
+       of 1.43 to 1.47 mV, noise at 0.308 mV). Its block table calls cmp_core the block to be
+       drawn, and the comparator netlist gives 0.34 mV of noise at ss_hot. The specification's
+       "four times smaller" and the architecture's "same length at a quarter of its width" now
+       hold only by gate area (0.67 against 2.5 um2, 3.7 times), not by W/L (9.5 times) or by
+       gain.
+     - A reader takes stale figures for the state of the design.
+     - Not covered yet. No check reads the documents.

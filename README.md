@@ -4,9 +4,11 @@ SCOLA is a 10-bit, 5 MS/s differential SAR ADC hard block on SKY130 for automoti
 sensor interfaces. Bootstrapped switches sample the input on the top plates of two binary MIM
 capacitor arrays. Two double-tail comparators take the ten bit decisions in turn, and each cancels
 its own offset in the background: in the last cycle of every second conversion the top plates are
-shorted, the comparator decides on zero input, and a charge pump moves a second input pair, four
-times smaller than the main pair, against that decision. No trim is needed at test. A synchronous
-SystemVerilog controller runs the 13-cycle conversion from a 65 MHz bit clock.
+shorted, the comparator decides on zero input, and a charge pump moves a second input pair against
+that decision. That pair is regular Vt at 0.84/0.8 um beside the low-Vt 5/0.5 um main pair, about
+a quarter of its gate area and far weaker (Design review, Change to the calibration pair and
+pump). No trim is needed at test. A synchronous SystemVerilog controller runs the 13-cycle
+conversion from a 65 MHz bit clock.
 
 ## Block diagram
 
