@@ -53,8 +53,10 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each timed; the open items are printed whatever the verdict
+# Four runs at a time, the setting at which the README gives each bench's CPU time
 CONFIGS := signoff/cmp_core.toml $(CONFIG)
-TIMED_RUN := TIMEFORMAT="signoff: %U s user and %S s system CPU, %R s wall"; time $(SIGNOFF) run
+SIGNOFF_JOBS ?= 4
+TIMED_RUN := TIMEFORMAT="signoff: %U s user and %S s system CPU, %R s wall"; time $(SIGNOFF) run -j $(SIGNOFF_JOBS)
 
 check: setup all layout test logic-test
 	@status=0; $(MAKE) --no-print-directory signoff-run || status=1; \

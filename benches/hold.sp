@@ -3,7 +3,7 @@ SCOLA hold: background offset calibration from the zero state, 400 ns hold and r
 
 .param vos_inject=0
 .param tbit=15.38n
-.param raw_span=0.08 res_span=0.004 gain_input=0.01 gain_low=0.0015 gain_high=0.0085
+.param raw_span=0.08 res_span=0.004 gain_input=0.01 gain_low=0 gain_high=0.0085
 
 * phase lengths in bit cycles
 * The 200 updates are 80 coarse and 120 fine, one every second cycle for each

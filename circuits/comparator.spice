@@ -29,9 +29,10 @@ xc2 fp caln tailc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 p
 * Integration capacitors
 * About 60 fF each while fn and fp are above threshold. They set the
 * integration time (1.08 ns at ss_hot) and with it the input-referred noise
-* (0.34 mV at ss_hot, noise bench) and the share of the latch's offset. On
-* the hold bench's residual ramp, within 2 mV of the threshold, the output
-* rises within 2.4 ns of the clock at ss_cold, inside the 4 ns budget.
+* (0.30 mV at ss_hot, noise bench on the extracted core) and the share of
+* the latch's offset. On the hold bench's residual ramp, within 2 mV of the
+* threshold, the output rises within 2.4 ns of the clock at ss_cold, inside
+* the 4 ns budget.
 xcap1 vss fn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcap2 vss fp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

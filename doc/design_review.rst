@@ -314,7 +314,10 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
        positive side would leave residual_offset, offset_difference, cal_droop and cal_reach
        unmeasured, so they fail. Failing is right for a check that cannot run, but the fault lies
        in the bench, not in the design.
-     - Not covered yet. ``tests/test_offset.py`` has no case with a compressed gain.
+     - The gain ramp now starts at 0 mV in place of 1.5 mV. The same +35 mV run at ss_hot then
+       reads residuals of 0.063 and 0.146 mV and a coarse step of 0.18 to 0.20 mV (hold, ss_hot,
+       2026-12-23 23:58 UTC), and the +-22 mV runs at tt read the same residuals as before with
+       steps within 2 %. ``tests/test_offset.py`` still has no case with a compressed gain.
    * - R4-3
      - The input-referred fine step is 0.117 mV (ss_hot) to 0.198 mV (ff_cold) with +-22 mV, and
        0.068 to 0.076 mV at ss_hot with -35 mV (this review), a spread of 2.9 against the
@@ -399,7 +402,8 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
      - If the raw sigma grew past 7 mV, the specification's condition of a reach of at least five
        sigma would fail with every row met. The last recorded raw offsets, 6.4 to 6.8 mV rms on
        the schematic (Design failures, Top-plate parasitic over its budget), leave little margin.
-     - Not covered yet.
+     - Rows ``raw_offset_sigma_a`` and ``raw_offset_sigma_b`` now hold the sigma to 7 mV. The
+       raw ramp's 4 mV resolution is unchanged.
    * - R4-11
      - The README said that the second pair is four times smaller than the main pair, which is
        now corrected. It still says that the converter benches simulate the core's schematic

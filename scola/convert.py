@@ -28,6 +28,8 @@ OUTPUTS = (["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + DAC_BITS
 TO_ANALOG = ["sample", "short", "clk_a", "clk_b", "pump_a", "pump_b", "coarse_a", "coarse_b"] + DAC_BITS
 OBSERVED = ["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + ["sample"]
 RESIDUE_NODES = ["top_p", "top_n", "clk_a", "clk_b"]
+# decision time limit of the comparator core
+KICK_WINDOW = 4e-9
 RESIDUE_PROBES = [f"v(xdut.{node})" for node in RESIDUE_NODES]
 
 
@@ -144,13 +146,13 @@ def read_codes(path, vdd, probes=()):
     return np.array(codes), instants, time, vectors
 
 
-def short_residues(time, vectors, count):
-    """Top-plate difference at the calibrating firing of each of count conversions, in volts.
+def calibrating_edges(time, vectors, count):
+    """Rising clock edge of the calibrating firing of each of count conversions.
 
     X (A in even conversions, B in odd ones) fires on the shorted plates at 12 T, and the
-    difference is read where its buffered clock rises through mid-supply.
+    edge is where its buffered clock rises through mid-supply.
     """
-    residues = []
+    found = []
     for index in range(count):
         edges = rising_edges(time, vectors["clk_a" if index % 2 == 0 else "clk_b"])
         start = conversion_start(index) + 11.5 * PERIOD
@@ -158,8 +160,31 @@ def short_residues(time, vectors, count):
         edges = edges[(edges > start) & (edges <= stop)]
         if len(edges) != 1:
             raise ValueError(f"conversion {index}: expected one calibrating firing, found {len(edges)} clock edges")
-        residues.append(np.interp(edges[0], time, vectors["top_p"]) - np.interp(edges[0], time, vectors["top_n"]))
-    return np.array(residues)
+        found.append(edges[0])
+    return np.array(found)
+
+
+def short_residues(time, vectors, count):
+    """Top-plate difference at the calibrating firing of each of count conversions, in volts."""
+    edges = calibrating_edges(time, vectors, count)
+    return np.interp(edges, time, vectors["top_p"]) - np.interp(edges, time, vectors["top_n"])
+
+
+def short_kicks(time, vectors, count, window=KICK_WINDOW):
+    """Largest top-plate difference from each calibrating edge to window after it, in volts, with its sign.
+
+    The comparator decides inside the window, so its bias on the shorted plates cannot
+    exceed this peak. The solver's own points are read, because the kick lasts about 0.1 ns.
+    """
+    kicks = []
+    difference = vectors["top_p"] - vectors["top_n"]
+    for edge in calibrating_edges(time, vectors, count):
+        inside = (time >= edge) & (time <= edge + window)
+        if np.count_nonzero(inside) < 2 or time[-1] < edge + window:
+            raise ValueError(f"fewer than two points in the {window * 1e9:.1f} ns after the edge at {edge:.4g} s")
+        values = np.concatenate(([np.interp(edge, time, difference)], difference[inside]))
+        kicks.append(values[np.argmax(np.abs(values))])
+    return np.array(kicks)
 
 
 def worst_residue(residues):
@@ -204,8 +229,9 @@ def main():
 
     # Read the plates at every calibrating firing
     residues = short_residues(time, vectors, len(levels))
-    for index, residue in enumerate(residues):
-        print(f"convert: conversion {index} short residue {1e3 * residue:+.5f} mV")
+    kicks = short_kicks(time, vectors, len(levels))
+    for index, (residue, kick) in enumerate(zip(residues, kicks)):
+        print(f"convert: conversion {index} short residue {1e3 * residue:+.5f} mV, kick {1e3 * kick:+.5f} mV")
 
     # Check the slope before the fit, which a swapped or halved DAC would pass
     codes = codes[WARMUP_CONVERSIONS:]
@@ -217,6 +243,7 @@ def main():
     print(f"code_error_lsb = {code_error_lsb(LEVELS_V, codes):.3f}")
     print(f"gain_error_pct = {gain_error_pct(LEVELS_V, codes):.3f}")
     print(f"short_residue_mv = {worst_residue(residues):.5f}")
+    print(f"short_kick_mv = {worst_residue(kicks):.5f}")
     print("convert: finished")
     return 0
 

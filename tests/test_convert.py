@@ -7,7 +7,8 @@ import pytest
 
 from scola import convert
 from scola.calibrate import CEILING, calibration_deck
-from scola.convert import CYCLES, PERIOD, OBSERVED, conversion_start, read_codes, short_residues, worst_residue
+from scola.convert import (CYCLES, PERIOD, OBSERVED, conversion_start, read_codes, short_kicks, short_residues,
+                           worst_residue)
 
 VDD = 1.8
 STEP = 50e-12
@@ -101,6 +102,55 @@ def test_residue_is_read_at_each_calibrating_firing():
     residues = [1e-5, -2e-5, 3e-5, -4e-5]
     time, vectors = firing_run(4, residues)
     assert short_residues(time, vectors, 4) == pytest.approx(residues, abs=1e-9)
+
+
+def quiet_run(count, residues):
+    """A firing run whose plates hold each residue from 1 ns before X's edge to 6 ns after it."""
+    time, vectors = firing_run(count, residues)
+    for index, residue in enumerate(residues):
+        fire = conversion_start(index) + 12 * PERIOD + 0.3e-9
+        inside = (time >= fire - 1e-9) & (time < fire + 6e-9)
+        vectors["top_p"][inside] = 0.9 + residue / 2
+        vectors["top_n"][inside] = 0.9 - residue / 2
+    return time, vectors
+
+
+def add_spike(time, vectors, at, height, width=0.1e-9):
+    """Differential spike of height on the plates from at for width."""
+    inside = (time >= at) & (time < at + width)
+    vectors["top_p"][inside] += height / 2
+    vectors["top_n"][inside] -= height / 2
+
+
+def test_kick_inside_the_window_is_found_with_its_sign():
+    print("checking a 0.1 ns kick just after each calibrating edge")
+    residues = [1e-5, -2e-5, 3e-5, -4e-5]
+    kicks = [2e-4, -1.5e-4, -3e-4, 1e-4]
+    time, vectors = quiet_run(4, residues)
+    for index, kick in enumerate(kicks):
+        edge = conversion_start(index) + 12 * PERIOD + 0.3e-9
+        add_spike(time, vectors, edge + 0.05e-9, kick - residues[index])
+    assert short_kicks(time, vectors, 4) == pytest.approx(kicks, abs=1e-9)
+
+
+def test_kick_after_the_window_is_left_out():
+    print("checking that a spike 5 ns after the edge is not counted")
+    residues = [1e-5, -2e-5]
+    time, vectors = quiet_run(2, residues)
+    edge = conversion_start(0) + 12 * PERIOD + 0.3e-9
+    add_spike(time, vectors, edge + 5e-9, 1e-3)
+    assert short_kicks(time, vectors, 2) == pytest.approx(residues, abs=1e-9)
+
+
+def test_run_ending_inside_the_window_fails():
+    print("checking a run that stops 1 ns after the last calibrating edge")
+    time, vectors = quiet_run(2, [1e-5, 1e-5])
+    stop = conversion_start(1) + 12 * PERIOD + 1.3e-9
+    keep = time <= stop
+    time = time[keep]
+    vectors = {name: values[keep] for name, values in vectors.items()}
+    with pytest.raises(ValueError, match="after the edge"):
+        short_kicks(time, vectors, 2)
 
 
 def test_missing_calibrating_firing_fails():

@@ -29,7 +29,7 @@ vin_n -> [bootstrap_switch] -> top_n -+-    comparator B + pump B     |
 | dac_driver | circuits/dac_driver.spice |
 | comparator | circuits/comparator.spice |
 | cal_pump | circuits/cal_pump.spice |
-| cmp_core | circuits/cmp_core.spice (both comparators and pumps, the block to be drawn) |
+| cmp_core | circuits/cmp_core.spice (both comparators and pumps, the drawn block) |
 | cal_short | circuits/cal_short.spice |
 | clock_driver | circuits/clock_driver.spice |
 | scola_analog | circuits/scola_analog.spice (every analog block wired together) |
