@@ -387,8 +387,7 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
        and one p-channel share switch, one on each node, so their injection adds to both halves
        of the step alike. No change is needed.
      - Rows ``residual_offset`` and ``offset_difference``, whose hold keeps both comparators
-       firing. The main pair's kick stands in the open item kick_at_calibrating_firing and is not
-       changed here.
+       firing. The main pair's kick on the shorted plates is held by row ``short_kick``.
    * - R4-9
      - The core grows from 14340 to 18851 um2, 31 % more, most of it in the four 10 pF
        capacitors of 1300 um2 of gate each.

@@ -176,3 +176,24 @@ Short residue on the extracted core
    0.040 mV on the schematic, because the conversions' last residues differ with the calibrated
    state and 3.7 time constants leave 2.5 % of each. The short's NMOS went to 28 um and its PMOS
    to 2 um, 500 ohm at ss_cold, with the top plate at 98.3 fF at ss_hot.
+
+Hold on the extracted core over the CI time budget
+   On the extracted core a hold run takes 134 s of CPU at tt, against 86 s on the schematic.
+   ngspice counted 87615 timepoints, 22073 of them rejected, and 336455 iterations, with 70 % of
+   the time in loading the 180 devices (hold, tt, 2026-12-23 23:38 UTC). The 400 update cycles
+   take 130 points each against about 68 in the other cycles, because every pump pulse needs about
+   40 steps of its own, so the updates hold 80 % of the run and no cut of the other phases can
+   save more than a fifth. A transient tolerance (trtol) of 10 saved 12 % on two mismatch samples
+   and the injected runs at tt, but moved one raw offset by a whole ramp step (5.5 to 1.5 mV) and
+   one residual from 0.146 to 0.354 mV, so it was dropped. The sign-off now runs four benches at a
+   time.
+
+Kick at the calibrating firing read at its peak
+   The first form of the short_kick row read the largest top-plate difference in the 4 ns after
+   the calibrating edge, 0.28 to 0.29 mV at +-1.1 V at tt against 0.2 mV. The kick is a bipolar
+   spike, -0.18 mV at 0.05 ns and +0.26 mV at 0.2 ns at -1.1 V, gone by 0.5 ns, while the first
+   stage integrates its input for about a nanosecond. The row now holds the mean over the
+   integration window that makes it largest, from 0.25 ns to 4 ns, which reads 0.070 mV at tt
+   (convert, tt, 2026-12-23 23:51 UTC) and at most 0.172 mV at ss_cold, where the peak is
+   0.69 mV (convert, the other four corners, 2026-12-24 00:01 UTC).
+

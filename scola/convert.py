@@ -28,8 +28,11 @@ OUTPUTS = (["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + DAC_BITS
 TO_ANALOG = ["sample", "short", "clk_a", "clk_b", "pump_a", "pump_b", "coarse_a", "coarse_b"] + DAC_BITS
 OBSERVED = ["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + ["sample"]
 RESIDUE_NODES = ["top_p", "top_n", "clk_a", "clk_b"]
-# decision time limit of the comparator core
+# Integration windows of the calibrating decision, from a quarter of the first stage's
+# integration time at ss_hot to the core's decision time limit
+KICK_SHORTEST = 0.25e-9
 KICK_WINDOW = 4e-9
+KICK_GRID = 0.05e-9
 RESIDUE_PROBES = [f"v(xdut.{node})" for node in RESIDUE_NODES]
 
 
@@ -170,21 +173,37 @@ def short_residues(time, vectors, count):
     return np.interp(edges, time, vectors["top_p"]) - np.interp(edges, time, vectors["top_n"])
 
 
-def short_kicks(time, vectors, count, window=KICK_WINDOW):
-    """Largest top-plate difference from each calibrating edge to window after it, in volts, with its sign.
+def short_kicks(time, vectors, count, shortest=KICK_SHORTEST, longest=KICK_WINDOW):
+    """Mean top-plate difference after each calibrating edge, over the window that makes it largest, in volts.
 
-    The comparator decides inside the window, so its bias on the shorted plates cannot
-    exceed this peak. The solver's own points are read, because the kick lasts about 0.1 ns.
+    The first stage integrates its input current from the edge, so the decision's bias is
+    the mean difference over its integration time. Every window from shortest to longest
+    after the edge is tried, because that time moves with the corner. The kick is a bipolar
+    spike of about 0.3 ns, so the points are interpolated on a fine grid.
     """
     kicks = []
     difference = vectors["top_p"] - vectors["top_n"]
+    windows = np.arange(shortest, longest + 1e-15, KICK_GRID)
     for edge in calibrating_edges(time, vectors, count):
-        inside = (time >= edge) & (time <= edge + window)
-        if np.count_nonzero(inside) < 2 or time[-1] < edge + window:
-            raise ValueError(f"fewer than two points in the {window * 1e9:.1f} ns after the edge at {edge:.4g} s")
-        values = np.concatenate(([np.interp(edge, time, difference)], difference[inside]))
-        kicks.append(values[np.argmax(np.abs(values))])
+        if time[-1] < edge + longest:
+            raise ValueError(f"the run ends inside the {longest * 1e9:.1f} ns after the edge at {edge:.4g} s")
+        grid = edge + np.arange(0, longest + 1e-15, KICK_GRID / 10)
+        values = np.interp(grid, time, difference)
+        running = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+        means = np.interp(edge + windows, grid, running) / windows
+        kicks.append(means[np.argmax(np.abs(means))])
     return np.array(kicks)
+
+
+def short_peaks(time, vectors, count, longest=KICK_WINDOW):
+    """Largest top-plate difference from each calibrating edge to longest after it, in volts, with its sign."""
+    peaks = []
+    difference = vectors["top_p"] - vectors["top_n"]
+    for edge in calibrating_edges(time, vectors, count):
+        inside = (time >= edge) & (time <= edge + longest)
+        values = np.concatenate(([np.interp(edge, time, difference)], difference[inside]))
+        peaks.append(values[np.argmax(np.abs(values))])
+    return np.array(peaks)
 
 
 def worst_residue(residues):
@@ -230,8 +249,10 @@ def main():
     # Read the plates at every calibrating firing
     residues = short_residues(time, vectors, len(levels))
     kicks = short_kicks(time, vectors, len(levels))
-    for index, (residue, kick) in enumerate(zip(residues, kicks)):
-        print(f"convert: conversion {index} short residue {1e3 * residue:+.5f} mV, kick {1e3 * kick:+.5f} mV")
+    peaks = short_peaks(time, vectors, len(levels))
+    for index, (residue, kick, peak) in enumerate(zip(residues, kicks, peaks)):
+        print(f"convert: conversion {index} short residue {1e3 * residue:+.5f} mV, "
+              f"kick {1e3 * kick:+.5f} mV mean, {1e3 * peak:+.5f} mV peak")
 
     # Check the slope before the fit, which a swapped or halved DAC would pass
     codes = codes[WARMUP_CONVERSIONS:]

@@ -7,8 +7,8 @@ import pytest
 
 from scola import convert
 from scola.calibrate import CEILING, calibration_deck
-from scola.convert import (CYCLES, PERIOD, OBSERVED, conversion_start, read_codes, short_kicks, short_residues,
-                           worst_residue)
+from scola.convert import (CYCLES, PERIOD, OBSERVED, conversion_start, read_codes, short_kicks, short_peaks,
+                           short_residues, worst_residue)
 
 VDD = 1.8
 STEP = 50e-12
@@ -122,15 +122,34 @@ def add_spike(time, vectors, at, height, width=0.1e-9):
     vectors["top_n"][inside] -= height / 2
 
 
-def test_kick_inside_the_window_is_found_with_its_sign():
-    print("checking a 0.1 ns kick just after each calibrating edge")
-    residues = [1e-5, -2e-5, 3e-5, -4e-5]
-    kicks = [2e-4, -1.5e-4, -3e-4, 1e-4]
+def test_held_difference_is_its_own_kick():
+    print("checking that a difference held over the window is read as it is")
+    residues = [1e-4, -2e-4, 3e-4, -4e-4]
     time, vectors = quiet_run(4, residues)
-    for index, kick in enumerate(kicks):
-        edge = conversion_start(index) + 12 * PERIOD + 0.3e-9
-        add_spike(time, vectors, edge + 0.05e-9, kick - residues[index])
-    assert short_kicks(time, vectors, 4) == pytest.approx(kicks, abs=1e-9)
+    assert short_kicks(time, vectors, 4) == pytest.approx(residues, rel=1e-3)
+
+
+def test_bipolar_spike_counts_for_its_mean():
+    print("checking a 0.1 ns spike of +0.3 mV followed by one of -0.3 mV")
+    residues = [0.0, 0.0]
+    time, vectors = quiet_run(2, residues)
+    edges = [conversion_start(index) + 12 * PERIOD + 0.3e-9 for index in range(2)]
+    for edge in edges:
+        add_spike(time, vectors, edge, 3e-4)
+        add_spike(time, vectors, edge + 0.1e-9, -3e-4)
+    kicks = short_kicks(time, vectors, 2)
+    assert np.all(np.abs(kicks) < 0.5e-4)
+    assert short_peaks(time, vectors, 2) == pytest.approx([3e-4, 3e-4], rel=1e-6)
+
+
+def test_one_sided_spike_counts_over_the_shortest_window():
+    print("checking a 0.1 ns spike of -0.5 mV right after the edge")
+    time, vectors = quiet_run(2, [0.0, 0.0])
+    edge = conversion_start(1) + 12 * PERIOD + 0.3e-9
+    add_spike(time, vectors, edge, -5e-4)
+    kicks = short_kicks(time, vectors, 2)
+    assert kicks[0] == pytest.approx(0.0, abs=1e-9)
+    assert kicks[1] == pytest.approx(-5e-4 * 0.1 / 0.25, rel=0.3)
 
 
 def test_kick_after_the_window_is_left_out():
@@ -139,7 +158,7 @@ def test_kick_after_the_window_is_left_out():
     time, vectors = quiet_run(2, residues)
     edge = conversion_start(0) + 12 * PERIOD + 0.3e-9
     add_spike(time, vectors, edge + 5e-9, 1e-3)
-    assert short_kicks(time, vectors, 2) == pytest.approx(residues, abs=1e-9)
+    assert short_kicks(time, vectors, 2) == pytest.approx(residues, rel=1e-3)
 
 
 def test_run_ending_inside_the_window_fails():
