@@ -49,34 +49,40 @@ xkn coarse_n coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * (1.0 to 1.8 V) use p-channel gate to vss, inverted over their whole swing.
 * The down nodes (0 to 1.4 V) use low-Vt n-channel gate to avdd, which stays
 * inverted up to about 1.4 V where regular Vt would fade out near vref.
-* Fine capacitors are 4 fF, about 7.5 fF a node with junctions and wiring
-* (1.35 mV on calp - caln a step). Coarse capacitors are 20 fF, about 3.5 fine
-* steps, so that the coarse step stays inside the gain check's range at ff_cold.
+* Every update shares an up node onto one calibration node and a down node onto
+* the other, so the common mode moves by (Cup (avdd - cm) - Cdown cm) / 2C. The
+* up nodes carry twice the down nodes' capacitance, junctions and wiring
+* included, so that the common mode rests near 2/3 avdd, 1.2 V at 1.8 V, where
+* reset leaves it, in place of drifting to avdd/2 where the regular-Vt pair
+* loses half its transconductance. Fine nodes are about 10 fF up and 5 fF down
+* (1.14 mV on calp - caln a step at 1.2 V), coarse nodes about 43 fF and 21 fF
+* (4.9 mV, about 4.3 fine steps), so that the coarse step stays inside the
+* gain check's range at ff_cold.
 * Share switches are regular Vt at 0.5 um. In hold each node has one n and one
 * p switch off with zero Vgs towards a precharged rail, the same on both nodes,
 * so their leakage is common mode.
 xtup calp enb_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.08 pd=1.42 ps=0.38
-xcup up_p vss up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.08 as=0.153 pd=0.38 ps=0.73
+xcup up_p vss up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.08 as=0.153 pd=0.38 ps=0.73
 xpup up_p idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xkup upc_p coarse_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xccup upc_p vss upc_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.6 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xccup upc_p vss upc_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.2 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xtdp calp ena dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.105 pd=1.42 ps=0.5
-xcdp dn_p avdd dn_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.105 as=0.153 pd=0.5 ps=0.73
+xcdp dn_p avdd dn_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.105 as=0.153 pd=0.5 ps=0.73
 xpdp dn_p idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xkdp dnc_p coarse dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xccdp dnc_p avdd dnc_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5.6 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xccdp dnc_p avdd dnc_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.7 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 
 * caln raised on outp, lowered on outn
 xtun caln ena_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.08 pd=1.42 ps=0.38
-xcun up_n vss up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.08 as=0.153 pd=0.38 ps=0.73
+xcun up_n vss up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.08 as=0.153 pd=0.38 ps=0.73
 xpun up_n idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xkun upc_n coarse_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xccun upc_n vss upc_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.6 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xccun upc_n vss upc_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.2 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xtdn caln enb dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.105 pd=1.42 ps=0.5
-xcdn dn_n avdd dn_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.105 as=0.153 pd=0.5 ps=0.73
+xcdn dn_n avdd dn_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.105 as=0.153 pd=0.5 ps=0.73
 xpdn dn_n idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xkdn dnc_n coarse dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5.6 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.7 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 
 * Reset to vref
 * Low-Vt p switches of 8 um bring 10 pF from ground to within 1 mV of vref in

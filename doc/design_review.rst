@@ -345,9 +345,12 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
        reach or noise at the common mode where the loop spends its life. The hold, noise,
        core_decision and converter benches all run the calibration nodes at 1.1 to 1.2 V. A
        low-Vt pair has more room below 1.2 V than the new pair.
-     - Not covered yet. The architecture's calibration budget gives the common mode over 10^4
-       updates to the model, which is not built, and the open item model_steady_state does not
-       name the common mode.
+     - The pump's up nodes now carry twice the down nodes' capacitance (fine 1.6 um against
+       0.4 um, coarse 8.2 um against 4.7 um), so that the common mode rests near 2/3 avdd. In hold
+       at tt with +22 mV injected the common mode of each comparator moved by -4.7 mV over the 80
+       coarse updates and by +2.8 mV over the 120 fine ones, against -43.7 and -17.4 mV before
+       (2026-12-24 00:05 UTC, ngspice on the hold deck with the four calibration nodes written
+       out). The common mode over 10^4 updates stays with the model, in the open item model.
    * - R4-5
      - The plan made the calibration pair a quarter-width copy of the main pair at its length,
        so that its gain would follow the main pair over the corners. The regular-Vt 0.84/0.8 um

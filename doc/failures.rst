@@ -197,3 +197,12 @@ Kick at the calibrating firing read at its peak
    (convert, tt, 2026-12-23 23:51 UTC) and at most 0.172 mV at ss_cold, where the peak is
    0.69 mV (convert, the other four corners, 2026-12-24 00:01 UTC).
 
+Calibration common mode drifting to half the supply
+   Every update shares a node precharged to avdd onto one calibration node and a node precharged
+   to ground onto the other. With the two alike, the common mode of the pair's gates left the
+   1.2 V reset level for avdd/2 (0.855 V at 1.71 V) over about a thousand updates, where the
+   regular-Vt calibration pair loses about half its transconductance (Design review, R4-4). In
+   hold at tt the common mode fell by 43.7 mV over the coarse updates and 17.4 mV over the fine
+   ones. The up nodes now carry twice the down nodes' capacitance, which puts the rest point near
+   2/3 avdd, and the same run moves it by -4.7 and +2.8 mV. The fine step fell by about 7 %.
+
