@@ -55,9 +55,9 @@ xkn coarse_n coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * included, so that the common mode rests near 2/3 avdd, 1.2 V at 1.8 V, where
 * reset leaves it, in place of drifting to avdd/2 where the regular-Vt pair
 * loses half its transconductance. Fine nodes are about 10 fF up and 5 fF down
-* (1.14 mV on calp - caln a step at 1.2 V), coarse nodes about 43 fF and 21 fF
-* (4.9 mV, about 4.3 fine steps), so that the coarse step stays inside the
-* gain check's range at ff_cold.
+* (1.25 mV on calp - caln a step, hold bench at tt), coarse nodes about 43 fF
+* and 21 fF (5.1 mV, about four fine steps), so that the coarse step stays
+* inside the gain check's range at ff_cold.
 * Share switches are regular Vt at 0.5 um. In hold each node has one n and one
 * p switch off with zero Vgs towards a precharged rail, the same on both nodes,
 * so their leakage is common mode.
