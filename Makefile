@@ -41,6 +41,12 @@ crossings: setup layout
 hold-network: setup layout
 	PYTHONPATH=. $(PYTHON) tools/hold_network.py --corners tt,ss_cold
 
+# Hold at every corner with five times the 7 mV raw offset sigma injected, either sign
+.PHONY: reach
+reach: setup layout
+	$(SIGNOFF) sim $(CONFIG) hold --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0 \
+		--at vos_inject=-0.035,0.035 -j 4 --out build/reach
+
 # Comparator core layout and its picture
 layout:
 	$(PYTHON) tools/draw_cmp_core.py --out build/layout/cmp_core.gds

@@ -301,8 +301,11 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
        the same -35 mV run reads 28.5 and 31.9 mV, under the row's 35 mV, for comparators that
        have just cancelled 34.5 and 36.5 mV, while a comparator near zero reads 42.7 mV or more.
        A mismatch sample with a large raw offset can fail the row although it calibrates.
-     - Not covered yet. Rows ``cal_inject_pos`` and ``cal_inject_neg`` inject +-22 mV, and no
-       run shows a five-sigma offset cancelled at any corner but ss_hot.
+     - ``make reach`` runs hold at the five corners with +-35 mV injected. With the pump of R4-4
+       every run cancels the offset, to residuals of 0.021 to 0.229 mV and a difference of
+       0.083 mV, while cal_reach's own figure in the same runs reads 22.95 to 76.31 mV
+       (2026-12-24 00:21 to 00:27 UTC, commit 9634b10). The row ``cal_reach`` stays as the
+       estimate from the steps at the calibrated point, and its text says so.
    * - R4-2
      - The hold bench's forced updates always move calp - caln down, which for a positive raw
        offset is away from the balance, where the gain is lowest. With +35 mV injected at ss_hot
