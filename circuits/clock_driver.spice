@@ -18,7 +18,11 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 + sample sample_n short short_n clk_a clk_b pump_a pump_b coarse_a coarse_b dvdd vss
 
 * sampling phases, both switches' clock inputs and about 100 um of wire each
-xsample sample_i sample dvdd vss clock_buffer wn=1.68 wp=3.36
+* The output stage of xsample is twice that of xshort, so its first stage drives a
+* fan-out of eight. At four, a 100 ps rising edge on sample_i coupled the first
+* stage's output 66 mV above dvdd at ss, 1.89 V and -40 C, which stressed both
+* stages past 1.95 V. At eight the lift is 44 mV.
+xsample sample_i sample dvdd vss clock_buffer wn=3.36 wp=6.72
 xsample_n sample sample_n dvdd vss clock_inverter wn=1.68 wp=3.36
 cw_sample sample vss 20f
 cw_sample_n sample_n vss 20f
