@@ -176,3 +176,18 @@ Short residue on the extracted core
    0.040 mV on the schematic, because the conversions' last residues differ with the calibrated
    state and 3.7 time constants leave 2.5 % of each. The short's NMOS went to 28 um and its PMOS
    to 2 um, 500 ohm at ss_cold, with the top plate at 98.3 fF at ss_hot.
+
+Sample clock driver over-stressed by its own input edge
+   At the ss_cold_high_supply crossing (ss, 1.89 V, -40 C) sampler_stress read 1.9559 V against
+   1.95 V in the Corner crossings run of 2026-12-23 23:02 UTC at commit 9202f73. The bootstrapped
+   switch's boosted gate was not the cause. The 100 ps rising edge of sample_i coupled through the
+   gate-drain and channel charge of the sample buffer's first stage (0.84 um PMOS, 0.42 um NMOS)
+   onto its output, which carried only the gates of an output stage at a fan-out of four. At -40 C
+   the slow NMOS begins to pull that node down only once sample_i is past about 0.96 V, and by then
+   it stood 66 mV above dvdd, across the first NMOS and from gate to drain of the output PMOS. The
+   output stage of the sample buffer went from 3.36 and 1.68 um to 6.72 and 3.36 um, a fan-out of
+   eight, which holds the lift to 44 mV. At commit edd21fe on 2026-12-23 between 23:52 and 23:59
+   UTC, sampler_stress read 1.9338 V at ss_cold_high_supply and at most 1.9293 V (ff_cold) over the
+   five corners, switch_ron read 80.1 ohm at ss_hot, and the sampler bench gave 96.8 dB SFDR at tt
+   and 91.93 dB at ff_hot. The Corner crossings run of 2026-12-24 00:02 UTC at the same commit met
+   every row that has a limit, with sampler_stress at most 1.9338 V.
