@@ -12,9 +12,9 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
 }
-LABEL_LAYER = {"text": (70, 5), "pin": (70, 16)}
+LABEL_LAYERS = {"met2": {"text": (69, 5), "pin": (69, 16)}, "met3": {"text": (70, 5), "pin": (70, 16)}}
 NETLISTS = ["circuits/cmp_core.spice", "circuits/comparator.spice", "circuits/cal_pump.spice"]
 PORTS = "top_p top_n clk_a clk_b pump_a pump_b coarse_a coarse_b rst_n cmp_a cmp_b vref avdd vss".split()
 INNER_LABELS = {
@@ -25,14 +25,29 @@ INNER_LABELS = {
 SHARED = {"top_p", "top_n", "vss", "avdd", "vref", "rst_n"}
 BRANCH_NODES = {"up_p", "up_n", "dn_p", "dn_n", "upc_p", "upc_n", "dnc_p", "dnc_n"}
 CALIBRATION_NODES = {"calp_a", "caln_a"}
+INTEGRATION_NODES = {"xcmp_a/fn", "xcmp_a/fp"}
 
 # Rows of comparator A, bottom to top. Each row is mirror symmetric about
 # x = 0: the centre devices sit on the axis, and each pair left|right is listed
 # from the axis outwards. Comparator B is A mirrored about a horizontal axis
 # just above the last row, whose pins face down but for the input pair's gates,
 # so that top_p and top_n run on that axis. A suffix /2 draws one of two
-# parallel half-width fingers, and devices joined by + share one diffusion
-# in series (pump branches facing up only).
+# parallel half-width fingers, devices joined by + share one diffusion in
+# series (pump branches facing up only), a prefix ~ draws a dummy finger of
+# that size with every terminal on vss, and a suffix < draws the drain on the
+# side towards the axis. The outermost dummy of a row carries its tap.
+
+# Input row from the axis outwards, drawn again in mirror image on the left:
+# the main pair as m1 m2 | m2 m1 and the calibration pair as c2 c1 | c1 c2,
+# each pair common-centroid about the axis, with a dummy at both ends of each.
+# The two pairs nest in opposite order, so that fn and fp each join one inner
+# and one outer pair of fingers, and the two fingers of a pair on one side
+# face each other with their drains, so that fn and fp see the same
+# neighbours.
+INPUT_FINGERS = [
+    "xcmp_a.xm2/2", "xcmp_a.xm1/2<", "~xcmp_a.xm1/2",
+    "~xcmp_a.xc1/2", "xcmp_a.xc1/2", "xcmp_a.xc2/2<", "~xcmp_a.xc1/2",
+]
 ROWS = [
     ("n", "", "xpump_a.xcpn|xpump_a.xcnn", "up"),
     ("p", "", "xpump_a.xcpp|xpump_a.xcnp xpump_a.xrp|xpump_a.xrn", "up"),
@@ -48,11 +63,8 @@ ROWS = [
      "xcmp_a.xip/2|xcmp_a.xip/2 xcmp_a.xlt/2|xcmp_a.xlt/2 xcmp_a.xr1|xcmp_a.xr2 xcmp_a.xlp1|xcmp_a.xlp2 xba1p|xda1p xba2p|xda2p", "up"),
     ("n", "xcmp_a.xin xcmp_a.xtailc",
      "xcmp_a.xtail/2|xcmp_a.xtail/2 xcmp_a.xi1|xcmp_a.xi2 xcmp_a.xcap1|xcmp_a.xcap2 xcmp_a.xln1|xcmp_a.xln2 xba1n|xda1n xba2n|xda2n", "up"),
-    ("n", "",
-     "xcmp_a.xm1/2|xcmp_a.xm2/2 xcmp_a.xm1/2|xcmp_a.xm2/2 xcmp_a.xc1/2|xcmp_a.xc2/2 xcmp_a.xc1/2|xcmp_a.xc2/2 "
-     "dummy|dummy", "down"),
+    ("n", "", " ".join(f"{word}|{word}" for word in INPUT_FINGERS), "down"),
 ]
-DUMMY = ("sky130_fd_pr__nfet_01v8_lvt", 2.5, 0.5)
 
 # Pitches and rule margins, um
 GRID = 0.005
@@ -66,6 +78,9 @@ TRACK = 0.40
 TRACK_PITCH = 0.75
 SPINE = 0.40
 SPINE_PITCH = 1.00
+PAD = 1.18
+MET5 = 1.60
+SHIELD = 2.40
 
 
 def snap(value):
@@ -323,11 +338,14 @@ def make_device(word, devices):
     if "+" in word:
         members = tuple(make_device(part, devices)[0] for part in word.split("+"))
         return dataclasses.replace(members[0], name=word, members=members), ("left",)
-    name, _, split = word.partition("/")
-    if name == "dummy":
-        model, width, length = DUMMY
-        return Device("dummy", "vss", "vss", "vss", "vss", model, width, length), ("right",)
+    name, _, split = word.rstrip("<").partition("/")
+    if name.startswith("~"):
+        shape = devices[name[1:]]
+        device = Device("dummy", "vss", "vss", "vss", "vss", shape.model, snap(shape.w / int(split or 1)), shape.l)
+        return device, ()
     device = dataclasses.replace(devices[name])
+    if word.endswith("<"):
+        device.source, device.drain = device.drain, device.source
     if split:
         device.w = snap(device.w / int(split))
     if device.l >= 5:
@@ -355,10 +373,13 @@ def place_row(center_text, pair_text, facing, devices):
         placed.append((device, unit, snap(x), False))
         x += unit[1]
     x = max(centre_width / 2, 0.3)
-    for word in pair_text.split():
+    words = pair_text.split()
+    for index, word in enumerate(words):
         left_word, right_word = word.split("|")
         left, _ = make_device(left_word, devices)
         right, taps = make_device(right_word, devices)
+        if right.name == "dummy" and index == len(words) - 1:
+            taps = ("right",)
         unit = draw_facing(right, taps, facing)
         placed.append((right, unit, snap(x), False))
         placed.append((left, draw_facing(left, taps, facing), snap(-x), True))
@@ -367,8 +388,11 @@ def place_row(center_text, pair_text, facing, devices):
 
 
 def add_channel(channels, pins, partner, y):
-    """Stack the tracks of one channel from y; returns the y above it."""
+    """Stack the tracks of one channel from y, the first slots nearest the
+    row whose pins they take; returns the y above it."""
     slots = channel_slots(pins, partner)
+    if pins and not pins[0][3]:
+        slots = slots[::-1]
     tracks = {net: snap(y + TRACK_PITCH * n) for n, slot in enumerate(slots) for net in slot}
     channels.append({"pins": pins, "tracks": tracks})
     return snap(y + TRACK_PITCH * (len(slots) - 1) + TRACK / 2 + 0.6)
@@ -388,8 +412,12 @@ def build(devices):
             right, _ = make_device(right_word, devices)
             for one, other in zip(left.members or [left], right.members or [right]):
                 for field in ("drain", "gate", "source", "body"):
-                    partner[getattr(one, field)] = getattr(other, field)
-                    partner[getattr(other, field)] = getattr(one, field)
+                    first, second = getattr(one, field), getattr(other, field)
+                    # A finger drawn on both sides keeps the partner its net has elsewhere
+                    if first == second and partner.get(first, first) != first:
+                        continue
+                    partner[first] = second
+                    partner[second] = first
 
         # Align the tops of the devices so that every pin line is short
         shapes, pins = [], []
@@ -420,26 +448,31 @@ def build(devices):
                 pin_list[n] = (net, x, snap(y + py), up)
         if down:
             channels[-1]["pins"] = down
-        y = add_channel(channels, [(net, x, snap(y + py), up) for net, x, py, up in pins if up], partner, y + top + 0.8)
-    return rects, channels, partner, channels[-1]["tracks"]["top_p"]
+        through, up, link = join_inner_plate([(net, x, snap(y + py), up) for net, x, py, up in pins if up])
+        rects += link
+        y = add_channel(channels, up, partner, y + top + 0.8)
+        channels[-1]["through"] = through
+    return rects, channels, partner, max(channels[-1]["tracks"].values())
 
 
 def channel_slots(pins, partner):
-    """Nets on each track of a channel, from the bottom. A pair whose pins lie
-    on opposite sides of the axis shares one track."""
+    """Nets on each track of a channel, from the track nearest the row. A pair
+    whose pins lie on opposite sides of the axis shares one track."""
     sides = {}
     for net, x, *_ in pins:
         sides.setdefault(net, set()).add(x < 0)
     slots, done = [], set()
-    top = "top_p" in sides
+    top = bool({"top_p", "top_n"} & set(sides))
     if top:
         done |= {"top_p", "top_n"}
-    # Keep the pump branch nodes on the lowest tracks, where their pin lines
-    # are shortest, and hold the calibration nodes between vss and avdd, so
-    # that no clock track runs beside either
+    # Keep the pump branch nodes on the tracks nearest their row, where their
+    # pin lines are shortest, then vss and the integration nodes, and hold the
+    # calibration nodes between vss or the integration nodes and avdd, so that
+    # no clock track runs beside either
     branch = sorted(net for net in sides if net.rpartition("/")[2] in BRANCH_NODES)
+    integration = sorted(net for net in sides if net in INTEGRATION_NODES)
     calibration = sorted(net for net in sides if net in CALIBRATION_NODES)
-    first = branch + [net for net in ("vss",) if net in sides] + calibration
+    first = branch + [net for net in ("vss",) if net in sides] + integration + calibration
     first += [net for net in ("avdd",) if net in sides]
     for net in first + sorted(sides):
         if net in done:
@@ -451,12 +484,44 @@ def channel_slots(pins, partner):
         elif sides[net] == {True} and sides[other] == {False} or sides[net] == {False} and sides[other] == {True}:
             slots.append((net, other))
         else:
-            # Keep a free track on each side of an overlapping pair
-            slots += [(), (net,), (other,), ()]
+            # Keep a free track on each side of an overlapping pair, and give
+            # the track nearer the row to the net with the wider span, so that
+            # the longer track gets the shorter pin lines
+            span = {name: max(x for pin_net, x, *_ in pins if pin_net == name)
+                    - min(x for pin_net, x, *_ in pins if pin_net == name) for name in (net, other)}
+            pair = [(net,), (other,)] if span[net] >= span[other] else [(other,), (net,)]
+            slots += pair + [()] if slots and slots[-1] == () else [()] + pair + [()]
 
     # The top plates share the last track, on the axis itself, so that
-    # comparator B's mirror image shares it too and needs no spine
-    return slots + [(), ("top_p", "top_n")] if top else slots
+    # comparator B's mirror image shares it too and needs no spine. With
+    # interleaved fingers the inner plate crosses the axis on its own line
+    # (join_inner_plate) and the track is the outer plate's alone.
+    if not top:
+        return slots
+    if "top_p" in sides and "top_n" in sides:
+        return slots + [(), ("top_p", "top_n")]
+    return slots + [tuple(net for net in ("top_p", "top_n") if net in sides)]
+
+
+def join_inner_plate(pins):
+    """With the input fingers interleaved, join the gates of the inner plate
+    along the row and carry that plate across the axis on a single met2 line,
+    so that it runs beside the outer plate nowhere. Returns the line's pin,
+    the other pins and the shapes."""
+    sides, reach = {}, {}
+    for net, x, *_ in pins:
+        if net in ("top_p", "top_n"):
+            sides.setdefault(net, set()).add(x < 0)
+            reach[net] = max(reach.get(net, 0), abs(x))
+    if len(sides) < 2 or sides["top_p"] != sides["top_n"]:
+        return [], pins, []
+    inner = min(reach, key=reach.get)
+    gates = [pin for pin in pins if pin[0] == inner]
+    xs = [x for _, x, *_ in gates]
+    y_pin = gates[0][2]
+    middle = snap(sum(xs) / len(xs))
+    shapes = [("met2", min(xs) - LINE / 2, y_pin, max(xs) + LINE / 2, y_pin + 0.32)]
+    return [(inner, middle, y_pin, True)], [pin for pin in pins if pin[0] != inner], shapes
 
 
 def route(rects, rows, partner, axis):
@@ -465,10 +530,23 @@ def route(rects, rows, partner, axis):
         for net, x, *_ in row["pins"]:
             channels.setdefault(net, {}).setdefault(index, []).append(x)
 
-    # Choose mirrored spines for nets that span several channels or reach comparator B
-    spines, taken = {}, []
-    edge = max(abs(x) for row in rows for _, x, *_ in row["pins"])
+    # Put each calibration spine inward of its share switches, with its
+    # shield's outer edge where the branch tracks end: its tracks then stop
+    # short of the switches' gate pins, and the branch nodes keep their wiring.
+    # Keep the slots under the shield free.
+    spines, taken, calibration_x = {}, [], -1e9
     slots = [-0.6 - SPINE_PITCH * k for k in range(200)]
+    pump_rows = [row for row in rows if any(net.rpartition("/")[2] in BRANCH_NODES for net in row["tracks"])]
+    branch_end = max(x for row in pump_rows for net, x, *_ in row["pins"]
+                     if net.rpartition("/")[2] in BRANCH_NODES and x < 0) + 0.25
+    for net in sorted(CALIBRATION_NODES):
+        if all(x < 0 for row in pump_rows for pin_net, x, *_ in row["pins"] if pin_net == net):
+            slot = calibration_x = snap(branch_end + SHIELD / 2)
+            taken += [s for s in slots if abs(s - slot) < SHIELD / 2 + SPINE / 2 + 0.3]
+            spines[net], spines[partner[net]] = [slot], [-slot]
+
+    # Choose mirrored spines for nets that span several channels or reach comparator B
+    edge = max(abs(x) for row in rows for _, x, *_ in row["pins"])
     for net in sorted(channels, key=lambda net: (-len(channels[net]), net)):
         if net in spines or net in ("top_p", "top_n") or len(channels[net]) < 2 and net not in SHARED:
             continue
@@ -476,7 +554,7 @@ def route(rects, rows, partner, axis):
         other = partner.get(net, net)
         mean = sum(xs) / len(xs)
         if mean > 0 and other != net:
-            net, other, mean = other, net, -mean
+            net, other, mean, xs = other, net, -mean, [-x for x in xs]
         wanted = min(mean if other != net else -abs(mean), -0.6)
 
         # Keep the spines that reach comparator B clear of the input pairs
@@ -485,11 +563,12 @@ def route(rects, rows, partner, axis):
         # Keep the two spines of a pair apart, since they run side by side
         free = [s for s in slots if all(abs(s - t) > SPINE_PITCH - 1e-6 for t in taken)]
         free = [s for s in free if other == net or s <= -2.0]
+        # Keep a net whose pins all lie inward of a calibration spine from
+        # crossing it with its tracks
+        if min(xs if other != net else [-abs(x) for x in xs]) > calibration_x:
+            free = [s for s in free if s > calibration_x] or free
         slot = snap(min(free, key=lambda s: abs(s - wanted)))
         taken.append(slot)
-        # Leave the slots beside a calibration spine empty
-        if net in CALIBRATION_NODES:
-            taken += [slot - SPINE_PITCH, slot + SPINE_PITCH]
         if other == net:
             spines[net] = [slot, -slot]
         else:
@@ -500,23 +579,64 @@ def route(rects, rows, partner, axis):
     shapes, labels = [], {}
     for row in rows:
         for net, y_track in row["tracks"].items():
-            xs = [x for pin_net, x, *_ in row["pins"] if pin_net == net] + spines.get(net, [])
+            # Integration nodes on tracks of their own span the same width, so that their loads match
+            names = [net]
+            if net in INTEGRATION_NODES and row["tracks"].get(partner[net], y_track) != y_track:
+                names.append(partner[net])
+            xs = [x for pin_net, x, *_ in row["pins"] if pin_net in names] + [x for name in names for x in spines.get(name, [])]
             left, right = min(xs) - 0.25, max(xs) + 0.25
             shapes.append(("met3", left, y_track - TRACK / 2, right, y_track + TRACK / 2))
-            labels.setdefault(net, (snap((left + right) / 2), y_track))
+            labels.setdefault(net, (snap((left + right) / 2), y_track, "met3"))
         for net, x, y_pin, up in row["pins"]:
             y_track = row["tracks"][net]
             end = y_track + 0.185 if up else y_track - 0.185
             shapes.append(("met2", x - LINE / 2, y_pin, x + LINE / 2, end))
             shapes.append(("via2", x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1))
+    grounds = [row["tracks"]["vss"] for row in rows if "vss" in row["tracks"]]
     for net, xs in spines.items():
         ys = [row["tracks"][net] for row in rows if net in row["tracks"]]
+        if net in CALIBRATION_NODES or partner.get(net) in CALIBRATION_NODES:
+            shapes += shielded_spine(xs[0], ys, grounds)
+            continue
         high = axis + 0.2 if net in SHARED else max(ys) + 0.2
         for x in xs:
             shapes.append(("met4", x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, high))
             for y_track in ys:
                 shapes.append(("via3", x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1))
+
+    # Carry an inner top plate straight across the axis to comparator B
+    for net, x, y_pin, _ in rows[-1]["through"]:
+        shapes.append(("met2", x - LINE / 2, y_pin, x + LINE / 2, axis))
+        labels.setdefault(net, (x, snap((y_pin + axis) / 2), "met2"))
     return rects + shapes, labels
+
+
+def shielded_spine(x, ys, grounds):
+    """A calibration spine on met5 over a vss shield on met4, which runs whole
+    past every pump and clock track the spine crosses and opens only around
+    the via stacks down to the spine's own tracks."""
+    shapes = []
+    for y in ys:
+        shapes.append(("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+        shapes.append(("met4", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
+        shapes.append(("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4))
+    shapes.append(("met5", x - MET5 / 2, min(ys) - 0.71, x + MET5 / 2, max(ys) + 0.71))
+
+    # Side strips along the whole spine, joined between the stacks
+    hole = PAD / 2 + 0.3
+    low, high = min(ys) - hole, max(ys) + hole
+    shapes.append(("met4", x - SHIELD / 2, low, x - hole, high))
+    shapes.append(("met4", x + hole, low, x + SHIELD / 2, high))
+    edges = [low] + [edge for y in sorted(ys) for edge in (y - hole, y + hole)] + [high]
+    for bottom, top in zip(edges[::2], edges[1::2]):
+        if top > bottom:
+            shapes.append(("met4", x - hole, bottom, x + hole, top))
+
+    # Tie the shield to each vss track that crosses it clear of the stacks
+    for y in grounds:
+        if low + 0.165 <= y <= high - 0.165 and all(abs(y - stack) >= hole + 0.165 for stack in ys):
+            shapes.append(("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    return shapes
 
 
 def mirror_b(rects, labels, devices, axis):
@@ -529,9 +649,9 @@ def mirror_b(rects, labels, devices, axis):
                 rename.setdefault(getattr(device, field), getattr(other, field))
     flipped = [(layer, x0, 2 * axis - y1, x1, 2 * axis - y0) for layer, x0, y0, x1, y1 in rects]
     points = dict(labels)
-    for net, (x, y) in labels.items():
+    for net, (x, y, layer) in labels.items():
         if rename.get(net, net) != net:
-            points[rename[net]] = (x, snap(2 * axis - y))
+            points[rename[net]] = (x, snap(2 * axis - y), layer)
     return rects + flipped, points
 
 
@@ -544,9 +664,10 @@ def write(rects, labels, path):
         number, datatype = LAYERS[layer]
         cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
     for net, text in [(port, port) for port in PORTS] + list(INNER_LABELS.items()):
-        x, y = labels[net]
-        cell.add(gdstk.rectangle((snap(x - 0.15), snap(y - 0.15)), (snap(x + 0.15), snap(y + 0.15)), *LABEL_LAYER["pin"]))
-        cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL_LAYER["text"][0], texttype=LABEL_LAYER["text"][1]))
+        x, y, layer = labels[net]
+        pin, label = LABEL_LAYERS[layer]["pin"], LABEL_LAYERS[layer]["text"]
+        cell.add(gdstk.rectangle((snap(x - 0.15), snap(y - 0.15)), (snap(x + 0.15), snap(y + 0.15)), *pin))
+        cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=label[0], texttype=label[1]))
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
     box = cell.bounding_box()
@@ -564,7 +685,7 @@ def main():
 
     # Check that every device is placed once
     words = [word for _, centre, pairs, _ in ROWS for word in (centre + " " + pairs.replace("|", " ")).split()]
-    placed = [part.partition("/")[0] for word in words if word != "dummy" for part in word.split("+")]
+    placed = [part.partition("/")[0] for word in words if not word.startswith("~") for part in word.split("+")]
     placed += [mirror_name(name) for name in placed]
     fingers = {name: placed.count(name) for name in set(placed)}
     missing = sorted(set(devices) - set(fingers))
