@@ -176,3 +176,18 @@ Short residue on the extracted core
    0.040 mV on the schematic, because the conversions' last residues differ with the calibrated
    state and 3.7 time constants leave 2.5 % of each. The short's NMOS went to 28 um and its PMOS
    to 2 um, 500 ohm at ss_cold, with the top plate at 98.3 fF at ss_hot.
+
+Interleaved top plates on neighbouring tracks
+   With the main pair drawn m1 m2 | m2 m1, top_n first ran on its own track one pitch below the
+   top_p track on the axis. The extraction put 0.93 fF between the two plates, which the top_load
+   bench counts twice because the plates move in opposite directions, and top_parasitic read
+   100.24 fF at ss_hot. top_n now joins its two inner gates along the row and crosses the axis on
+   one met2 line, which leaves 0.38 fF between the plates and 99.12 fF.
+
+Integration nodes out of balance in the input channel
+   The calibration pair first went into a row of its own below the main pair. fp's track then ran
+   beside the tail track of the main pair, and the core_decision bench found no output edge at four
+   of its five corners, because the 0.5 LSB input no longer overcame the offset. A free track
+   between fn and fp in the single input row failed the same way at ff_hot. Both pairs are now in
+   one row with the drains of each pair facing on each side, and fn and fp differ by 0.3 fF of
+   wiring.

@@ -52,21 +52,46 @@ vin_n -> [bootstrap_switch] -> top_n -+-    comparator B + pump B     |
 
 The comparator core is the one drawn block. `tools/draw_cmp_core.py` draws it with gdstk from the
 device sizes of its three netlists (`make layout` writes `build/layout/cmp_core.gds`, which is never
-committed), and `make layout-png` draws the picture above. The core measures 61.70 by 305.52 um,
-18851 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-23 at 22:23
-UTC). Comparator B is the mirror image of A about the horizontal axis, where top_p and top_n run on
-one met3 track, and each comparator is symmetric about its own vertical axis. The 10 pF calibration
-capacitors lie at both ends, side by side for each comparator, and take most of the area. Each pump
-branch (share switch, fine capacitor, precharge switch) is one diffusion with its coarse select and
-coarse capacitor beside it, so that about 2.3 fF of wiring sits on each switched node against its
-drawn 4 fF and 20 fF. The main and calibration pairs are not yet interdigitated.
+committed), and `make layout-png` draws the picture above. The core measures 61.70 by 311.52 um,
+19221 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-24 at 00:36
+UTC, commit 9ccdb0b). Comparator B is the mirror image of A about the horizontal axis, and each
+comparator is symmetric about its own vertical axis, so both see the same gradients and the same
+wiring.
+
+Each input row holds the main pair and the calibration pair of one comparator, split into two
+fingers a device and placed common-centroid about the comparator's axis:
+
+| Pair | Finger | Fingers, left to right | Dummies |
+|---|---|---|---|
+| main (xm1, xm2) | low-Vt, 2.5/0.5 um | m1 m2 \| m2 m1 | one of the same size at each end |
+| calibration (xc1, xc2) | regular-Vt, 0.42/0.8 um | c2 c1 \| c1 c2, outside the main pair | one of the same size at each end |
+
+The full row is `D c2 c1 D D m1 m2 | m2 m1 D D c1 c2 D`, where D is a dummy of the size of its
+neighbours with every terminal on vss. The two pairs nest in opposite order, and the two fingers of
+a pair on each side face each other with their drains, so that fn and fp each join one inner and
+one outer pair of fingers and see the same neighbours. The outer dummies carry the row's p-taps,
+which keeps every n-diffusion within the 15 um of LU.2.
+
+The top plates cross the axis without running beside each other. top_p, on the outer gates, has
+the axis track to itself, and top_n joins its two inner gates along the row and crosses the axis
+on one met2 line, which both comparators share. The extracted wiring is 2.80 fF on top_p and
+2.31 fF on top_n. The top_load bench, which measures top_p, read 99.12 fF at ss_hot on 2026-12-24
+at 00:37 UTC (commit 9ccdb0b), against 98.32 fF before the pairs were interleaved (2026-12-23,
+23:38 UTC, commit 894b4cc).
+
+The calibration nodes run between their 10 pF capacitors, the pump and the input row on a met5
+spine over a grounded met4 shield, which covers every pump, clock and logic track the spine
+crosses. In the extraction of the run above, all pump, clock and logic nets together couple
+2.0 fF to calp_a, 0.6 fF of it from the gate lines of its own share switches, where the earlier
+unshielded met4 spine had 4.6 fF. The shield stops where the pump's branch tracks end, so that each
+switched pump node keeps about 2.3 fF of wiring against its drawn 4 fF and 20 fF. The 10 pF capacitors lie at both ends,
+side by side and alike for each comparator, and take most of the area.
 
 `signoff/cmp_core.toml` holds the drawn core alone: DRC in KLayout and Magic, LVS in Netgen, the
-extraction, its decision time for a 0.5 LSB input (at most 4 ns at every corner, from the
-timing budget of the architecture) and one planted layout fault, an lvt device drawn without its
-lvtn layer, which LVS must catch. The converter's benches in `signoff/scola.toml` still simulate
-the core's schematic, because on the extracted core the calibration pump's steps are twelve times
-too large (see the open items).
+extraction, its decision time for a 0.5 LSB input (at most 4 ns at every corner, from the timing
+budget of the architecture, 3.75 ns at ss_cold in the run above) and one planted layout fault, an
+lvt device drawn without its lvtn layer, which LVS must catch. Every bench of `signoff/scola.toml`
+that includes the core simulates its extracted layout.
 
 ## Results
 
