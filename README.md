@@ -54,9 +54,9 @@ vin_n -> [bootstrap_switch] -> top_n -+-    comparator B + pump B     |
 
 The comparator core is the one drawn block. `tools/draw_cmp_core.py` draws it with gdstk from the
 device sizes of its three netlists (`make layout` writes `build/layout/cmp_core.gds`, which is never
-committed), and `make layout-png` draws the picture above. The core measures 61.70 by 311.52 um,
-19221 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-24 at 00:36
-UTC, commit 9ccdb0b). Comparator B is the mirror image of A about the horizontal axis, and each
+committed), and `make layout-png` draws the picture above. The core measures 67.70 by 311.52 um,
+21090 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-24 at 00:55
+UTC, commit 5651905). Comparator B is the mirror image of A about the horizontal axis, and each
 comparator is symmetric about its own vertical axis, so both see the same gradients and the same
 wiring.
 
@@ -85,13 +85,14 @@ The calibration nodes run between their 10 pF capacitors, the pump and the input
 spine over a grounded met4 shield, which covers every pump, clock and logic track the spine
 crosses. In the extraction of the run above, all pump, clock and logic nets together couple
 2.0 fF to calp_a, 0.6 fF of it from the gate lines of its own share switches, where the earlier
-unshielded met4 spine had 4.6 fF. The shield stops where the pump's branch tracks end, so that each
-switched pump node keeps about 2.3 fF of wiring against its drawn 4 fF and 20 fF. The 10 pF capacitors lie at both ends,
-side by side and alike for each comparator, and take most of the area.
+unshielded met4 spine had 4.6 fF (commit 9ccdb0b). The shield stops where the pump's branch
+tracks end, so that each switched pump node keeps about 2.1 to 2.5 fF of wiring, which the pump
+netlist counts in its node capacitances. The 10 pF capacitors lie at both ends, side by side and
+alike for each comparator, and take most of the area.
 
 `signoff/cmp_core.toml` holds the drawn core alone: DRC in KLayout and Magic, LVS in Netgen, the
 extraction, its decision time for a 0.5 LSB input (at most 4 ns at every corner, from the timing
-budget of the architecture, 3.75 ns at ss_cold in the run above) and one planted layout fault, an
+budget of the architecture, 3.75 ns at ss_cold in the 00:55 UTC run) and one planted layout fault, an
 lvt device drawn without its lvtn layer, which LVS must catch. Every bench of `signoff/scola.toml`
 that includes the core simulates its extracted layout.
 
