@@ -186,7 +186,8 @@ Hold on the extracted core over the CI time budget
    save more than a fifth. A transient tolerance (trtol) of 10 saved 12 % on two mismatch samples
    and the injected runs at tt, but moved one raw offset by a whole ramp step (5.5 to 1.5 mV) and
    one residual from 0.146 to 0.354 mV, so it was dropped. The sign-off now runs four benches at a
-   time.
+   time. The CI run of 2026-12-24 01:06 UTC still used 204.6 minutes of user CPU against 170,
+   9209 s of it in the 60 hold runs.
 
 Kick at the calibrating firing read at its peak
    The first form of the short_kick row read the largest top-plate difference in the 4 ns after

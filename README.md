@@ -98,46 +98,68 @@ that includes the core simulates its extracted layout.
 
 ## Results
 
-The figures below come from single bench runs of `signoff sim` on 2026-12-23 between 15:00 and
-17:45 UTC, each named with its bench and corner, on the schematics (the converter's benches still
-simulate the comparator core's schematic, see the open items) unless they say extracted. The whole
-`signoff run` of both configurations ran in `.ci/run` on a fresh clone of commit da8cd92, started
-at 17:41 UTC. Its table is left in `build/signoff/scola/spec/table.md`, and `make check` prints
-it.
+Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a
+fresh clone of commit 2c13923, started on 2026-12-24 at 01:06 UTC. The converter's benches
+simulate the extracted comparator core and the schematics of the other blocks. The run's table
+is left in `build/signoff/scola/spec/table.md`, and `make check` prints it. Its verdict was
+SIGNOFF OPEN, with only the items of `signoff/pending` failing.
 
-| Row | Limit | Figure | Run | Source |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| convert_tt: code error of eight DC levels | at most 2 LSB | 0.607 LSB | convert, tt | schematic |
-| gain_error (reported) | none | 1.767 % | convert, tt | schematic |
-| short_residue: top-plate difference at the calibrating firings | at most 0.05 mV | 0.056 mV at ss_cold, not met | convert, every corner, CI run | schematic |
-| residual_offset | at most 0.5 mV | 0.021 to 0.105 mV | hold, tt, 2 samples | schematic (the row asks for extracted layout) |
-| offset_difference | at most 0.7 mV | 0.084 mV | hold, tt, 2 samples | schematic (the row asks for extracted layout) |
-| residual with -22 mV injected | at most 0.5 mV | 0.65 to 0.73 mV | hold, tt | extracted core, not met |
-| cal_reach: reach of 80 coarse and 120 fine updates | at least 35 mV | 57 to 67 mV | hold, tt and ss_cold | schematic |
-| comparator_noise, an estimate from .noise | at most 0.6 mV | 0.308 mV | noise, ss_hot | extracted core |
-| top_parasitic | at most 100 fF | 95.6 fF | top_load, ss_hot | extracted core |
-| decision_time: 0.5 LSB input | at most 4 ns | 3.69 ns | core_decision, ss_cold | extracted core |
-| sampler_stress | at most 1.95 V | 1.938 V | sampler_stress, every corner, ff_cold worst | schematic, real DAC drivers |
-| dac_settle | at most 4 ns | 3.60 ns | driver_settle, every corner, ss_cold worst | schematic |
-| sampler_sfdr | at least 68 dB | 96.3 dB | sampler, tt | schematic, real DAC drivers |
-| power | at most 600 uW | 197.6 uW | power, tt | schematic, synthesised controller as kit cells |
+| convert_tt, code error of eight DC levels | at most 2 LSB | 0.464 LSB | tt | extracted core, other blocks schematic |
+| convert, the same at every corner | at most 2 LSB | 0.679 LSB | ff_cold | extracted core, other blocks schematic |
+| gain_error (reported) | none | 1.554 to 2.388 % | every corner | extracted core, other blocks schematic |
+| residual_offset, 10 samples | at most 0.5 mV | 0.354 mV | ff_cold, sample 3 | extracted core |
+| offset_difference, 10 samples | at most 0.7 mV | 0.417 mV | tt, sample 1 | extracted core |
+| offset_difference_stretch | at most 0.4 mV | 0.417 mV, missed (stretch) | tt, sample 1 | extracted core |
+| offset_before_cal (reported) | none | 1.49 to 18.51 mV | every corner | extracted core |
+| raw_offset_sigma_a and _b, 10 samples | at most 7 mV | 6.92 mV (A) and 6.02 mV (B) | tt and ss_cold | extracted core |
+| cal_inject_pos and cal_inject_neg, +-22 mV | at most 0.5 mV | 0.146 and 0.354 mV | ss_hot and ff_cold | extracted core |
+| cal_droop | at most 0.025 mV | 0.0002 mV | ff_hot, sample 4 | extracted core |
+| cal_reach, estimated from the steps | at least 35 mV | 48.3 mV | ss_hot, sample 4 | extracted core |
+| comparator_noise, from .noise | at most 0.6 mV | 0.291 mV | ss_hot | extracted core |
+| decision_time, 0.5 LSB input | at most 4 ns | 3.75 ns | ss_cold | extracted core (cmp_core.toml) |
+| top_parasitic, top_p | at most 100 fF | 99.12 fF | ss_hot | extracted core, other blocks schematic |
+| sampler_sfdr | at least 68 dB | 91.88 dB | ff_hot | schematic, real DAC drivers |
+| sampler_stress | at most 1.95 V | 1.929 V | ff_cold | schematic, real DAC drivers |
+| switch_ron | at most 100 ohm | 80.1 ohm | ss_hot | schematic |
+| dac_settle | at most 4 ns | 3.60 ns | ss_cold | schematic |
+| short_ron | at most 900 ohm | 500 ohm | ss_cold | schematic |
+| short_residue | at most 0.05 mV | 0.022 mV | ss_cold | extracted core, other blocks schematic |
+| short_kick | at most 0.2 mV | 0.190 mV | ss_cold | extracted core, other blocks schematic |
+| loop_updates and loop_progress | 0 and at most 50 % | 0 and 45 % | ss_cold | extracted core, other blocks schematic |
+| power | at most 600 uW | 225.4 uW | tt | transistors, synthesised controller as kit cells |
+| logic_bench and logic_reset | 0 and 0 | 0 and 0 | | Verilator and Icarus |
 | sndr, model_agreement | | not measured | | the model is not built |
 | logic_setup_slack, logic_hold_slack, logic_routing | | not measured | | the controller is not routed |
 
-On the extracted core the calibration pump's fine step is 1.43 to 1.47 mV input-referred against
-0.10 to 0.12 mV in the calibration budget (hold, tt), because the wiring on its switched nodes is
-ten times its designed capacitance. This is why the converter's benches do not use the extracted
-core yet.
+The calibration reaches five times the 7 mV raw offset sigma at every corner: `make reach` (hold
+with +-35 mV injected, 2026-12-24 00:21 to 00:27 UTC) cancelled every case to residuals of 0.021
+to 0.229 mV. The fine step of the pump, 0.102 to 0.183 mV at the input with +-22 mV injected,
+stays in the open items until the model shows its effect.
 
 ### CPU time
 
-Each `signoff run` is timed by `make check`. In the CI run above, `signoff/cmp_core.toml` used
-130 s of user CPU, and `signoff/scola.toml` 26445 s of user and 113 s of system CPU (3799 s wall
-on eight cores), far over the 170 minutes that a 2-core CI machine allows. The hold runs took
-about 270 s each with eight runs sharing the machine (13639 s over the first 52 runs, from their
-run folders' file times), and the five convert runs 3107 s in all. The verdict of that run was
-SIGNOFF FAIL on one new row, short_residue, which now stands in the open items with its figure.
-The CPU time stands there too.
+Each `signoff run` is timed by `make check` and runs four benches at a time. In the CI run above,
+`signoff/cmp_core.toml` used 51 s of user CPU, and `signoff/scola.toml` 12225 s of user and 63 s
+of system CPU (3219 s wall on eight cores), 204 minutes in all against the 170 minutes that a
+2-core CI machine allows. The open items hold the excess. The runs of each bench, summed from
+their run folders' file times:
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| hold | 60 | 9209 |
+| convert | 5 | 1115 |
+| sampler | 5 | 804 |
+| loop | 2 | 591 |
+| sampler_stress | 5 | 248 |
+| power | 1 | 165 |
+| driver_settle, switch_ron, logic, short, top_load, noise, cdac_units | 25 | 133 |
+| core_decision (cmp_core.toml) | 5 | 44 |
+
+The hold runs take about 150 s each. Their 400 update cycles hold four fifths of the solver's
+points, because every pump pulse needs about 40 steps of its own (Design failures, Hold on the
+extracted core over the CI time budget).
 
 ## Getting started
 
