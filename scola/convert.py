@@ -167,13 +167,12 @@ def calibrating_edges(time, vectors, count):
     return np.array(found)
 
 
-def short_residues(time, vectors, count):
-    """Top-plate difference at the calibrating firing of each of count conversions, in volts."""
-    edges = calibrating_edges(time, vectors, count)
+def short_residues(time, vectors, edges):
+    """Top-plate difference at each calibrating edge, in volts."""
     return np.interp(edges, time, vectors["top_p"]) - np.interp(edges, time, vectors["top_n"])
 
 
-def short_kicks(time, vectors, count, shortest=KICK_SHORTEST, longest=KICK_WINDOW):
+def short_kicks(time, vectors, edges, shortest=KICK_SHORTEST, longest=KICK_WINDOW):
     """Mean top-plate difference after each calibrating edge, over the window that makes it largest, in volts.
 
     The first stage integrates its input current from the edge, so the decision's bias is
@@ -184,7 +183,7 @@ def short_kicks(time, vectors, count, shortest=KICK_SHORTEST, longest=KICK_WINDO
     kicks = []
     difference = vectors["top_p"] - vectors["top_n"]
     windows = np.arange(shortest, longest + 1e-15, KICK_GRID)
-    for edge in calibrating_edges(time, vectors, count):
+    for edge in edges:
         if time[-1] < edge + longest:
             raise ValueError(f"the run ends inside the {longest * 1e9:.1f} ns after the edge at {edge:.4g} s")
         grid = edge + np.arange(0, longest + 1e-15, KICK_GRID / 10)
@@ -195,11 +194,11 @@ def short_kicks(time, vectors, count, shortest=KICK_SHORTEST, longest=KICK_WINDO
     return np.array(kicks)
 
 
-def short_peaks(time, vectors, count, longest=KICK_WINDOW):
+def short_peaks(time, vectors, edges, longest=KICK_WINDOW):
     """Largest top-plate difference from each calibrating edge to longest after it, in volts, with its sign."""
     peaks = []
     difference = vectors["top_p"] - vectors["top_n"]
-    for edge in calibrating_edges(time, vectors, count):
+    for edge in edges:
         inside = (time >= edge) & (time <= edge + longest)
         values = np.concatenate(([np.interp(edge, time, difference)], difference[inside]))
         peaks.append(values[np.argmax(np.abs(values))])
@@ -247,9 +246,10 @@ def main():
             raise RuntimeError(f"sampling instant {instant:.4g} s lies within 20 ns of an input step")
 
     # Read the plates at every calibrating firing
-    residues = short_residues(time, vectors, len(levels))
-    kicks = short_kicks(time, vectors, len(levels))
-    peaks = short_peaks(time, vectors, len(levels))
+    edges = calibrating_edges(time, vectors, len(levels))
+    residues = short_residues(time, vectors, edges)
+    kicks = short_kicks(time, vectors, edges)
+    peaks = short_peaks(time, vectors, edges)
     for index, (residue, kick, peak) in enumerate(zip(residues, kicks, peaks)):
         print(f"convert: conversion {index} short residue {1e3 * residue:+.5f} mV, "
               f"kick {1e3 * kick:+.5f} mV mean, {1e3 * peak:+.5f} mV peak")

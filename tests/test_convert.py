@@ -7,8 +7,8 @@ import pytest
 
 from scola import convert
 from scola.calibrate import CEILING, calibration_deck
-from scola.convert import (CYCLES, PERIOD, OBSERVED, conversion_start, read_codes, short_kicks, short_peaks,
-                           short_residues, worst_residue)
+from scola.convert import (CYCLES, PERIOD, OBSERVED, calibrating_edges, conversion_start, read_codes, short_kicks,
+                           short_peaks, short_residues, worst_residue)
 
 VDD = 1.8
 STEP = 50e-12
@@ -101,7 +101,7 @@ def test_residue_is_read_at_each_calibrating_firing():
     print("checking the plates at X's firing in cycle 12, A and B in turn")
     residues = [1e-5, -2e-5, 3e-5, -4e-5]
     time, vectors = firing_run(4, residues)
-    assert short_residues(time, vectors, 4) == pytest.approx(residues, abs=1e-9)
+    assert short_residues(time, vectors, calibrating_edges(time, vectors, 4)) == pytest.approx(residues, abs=1e-9)
 
 
 def quiet_run(count, residues):
@@ -126,7 +126,7 @@ def test_held_difference_is_its_own_kick():
     print("checking that a difference held over the window is read as it is")
     residues = [1e-4, -2e-4, 3e-4, -4e-4]
     time, vectors = quiet_run(4, residues)
-    assert short_kicks(time, vectors, 4) == pytest.approx(residues, rel=1e-3)
+    assert short_kicks(time, vectors, calibrating_edges(time, vectors, 4)) == pytest.approx(residues, rel=1e-3)
 
 
 def test_bipolar_spike_counts_for_its_mean():
@@ -137,9 +137,9 @@ def test_bipolar_spike_counts_for_its_mean():
     for edge in edges:
         add_spike(time, vectors, edge, 3e-4)
         add_spike(time, vectors, edge + 0.1e-9, -3e-4)
-    kicks = short_kicks(time, vectors, 2)
+    kicks = short_kicks(time, vectors, calibrating_edges(time, vectors, 2))
     assert np.all(np.abs(kicks) < 0.5e-4)
-    assert short_peaks(time, vectors, 2) == pytest.approx([3e-4, 3e-4], rel=1e-6)
+    assert short_peaks(time, vectors, calibrating_edges(time, vectors, 2)) == pytest.approx([3e-4, 3e-4], rel=1e-6)
 
 
 def test_one_sided_spike_counts_over_the_shortest_window():
@@ -147,7 +147,7 @@ def test_one_sided_spike_counts_over_the_shortest_window():
     time, vectors = quiet_run(2, [0.0, 0.0])
     edge = conversion_start(1) + 12 * PERIOD + 0.3e-9
     add_spike(time, vectors, edge, -5e-4)
-    kicks = short_kicks(time, vectors, 2)
+    kicks = short_kicks(time, vectors, calibrating_edges(time, vectors, 2))
     assert kicks[0] == pytest.approx(0.0, abs=1e-9)
     assert kicks[1] == pytest.approx(-5e-4 * 0.1 / 0.25, rel=0.3)
 
@@ -158,7 +158,7 @@ def test_kick_after_the_window_is_left_out():
     time, vectors = quiet_run(2, residues)
     edge = conversion_start(0) + 12 * PERIOD + 0.3e-9
     add_spike(time, vectors, edge + 5e-9, 1e-3)
-    assert short_kicks(time, vectors, 2) == pytest.approx(residues, rel=1e-3)
+    assert short_kicks(time, vectors, calibrating_edges(time, vectors, 2)) == pytest.approx(residues, rel=1e-3)
 
 
 def test_run_ending_inside_the_window_fails():
@@ -169,7 +169,7 @@ def test_run_ending_inside_the_window_fails():
     time = time[keep]
     vectors = {name: values[keep] for name, values in vectors.items()}
     with pytest.raises(ValueError, match="after the edge"):
-        short_kicks(time, vectors, 2)
+        short_kicks(time, vectors, calibrating_edges(time, vectors, 2))
 
 
 def test_missing_calibrating_firing_fails():
@@ -178,7 +178,7 @@ def test_missing_calibrating_firing_fails():
     third = time >= conversion_start(2) + 11.5 * PERIOD
     vectors["clk_a"][third] = 0
     with pytest.raises(ValueError, match="conversion 2"):
-        short_residues(time, vectors, 3)
+        calibrating_edges(time, vectors, 3)
 
 
 @pytest.mark.parametrize("residues", [[1e-4, -3e-4], [-3e-4, 1e-4]])
