@@ -47,6 +47,12 @@ reach: setup layout
 	$(SIGNOFF) sim $(CONFIG) hold --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0 \
 		--at vos_inject=-0.035,0.035 -j 4 --out build/reach
 
+# Terminal stress with every clock driver input running, at the 1.89 V corner
+.PHONY: switching-stress
+switching-stress: setup layout
+	$(SIGNOFF) sim benches/switching.toml switching_stress --corner ff_cold --samples 0 -j 1 \
+		--out build/switching_stress
+
 # Comparator core layout and its picture
 layout:
 	$(PYTHON) tools/draw_cmp_core.py --out build/layout/cmp_core.gds

@@ -236,3 +236,43 @@ Integration nodes out of balance in the input channel
    between fn and fp in the single input row failed the same way at ff_hot. Both pairs are now in
    one row with the drains of each pair facing on each side, and fn and fp differ by 0.3 fF of
    wiring.
+
+Clock buffers over-stressed by their own input edges
+   sampler_stress drove only sample_i, so the other clock driver chains were never judged. In a
+   deck with 100 ps edges on every input at ss, 1.89 V and -40 C, the first stages of the short,
+   clk, pump and coarse buffers rose 66, 53, 88 and 104 mV above dvdd, the same coupling that had
+   over-stressed the sample buffer, with fan-outs of four, six, two and one. The short, pump and
+   coarse output stages now carry eight times the first stage's gate area, with width and length
+   scaled together for the short and pump buffers so that their output edges keep their speed. In
+   the switching_stress deck (``make switching-stress``, every clock driver input running, ff_cold,
+   2026-12-24 05:58 UTC) no first stage passes 1.944 V. The coarse outputs still ring to 1.987 V,
+   because each drives only the pump's four select gates.
+
+Pump enable stacks driven below vss
+   The same deck showed 2.39 V across the top device of both pump enable NANDs at ff_cold, with
+   the two nodes inside the stack at -0.5 V. The comparator output sat on top and the delayed pump
+   in the middle. When the output was low, the stack nodes were discharged to vss under an off top
+   device during the pulse, and the falling delayed pump then kicked them below vss until their
+   junctions conducted, at every pump pulse. The delayed pump now sits next to the output and pump
+   next to vss. pump falls first and the delayed pump last, so the stack nodes are charged from the
+   output before they float, and the worst of the stack is 1.994 V. The delay inverters rang
+   pump_d 0.31 V past both rails, because their 0.5 um channels coupled pump's edge onto a node
+   that carried only a few gates. They are now minimum inverters, each loaded with about 20 fF of
+   n- and p-channel gate. The hold bench at tt and ff_cold with +-22 mV injected (2026-12-24 05:58
+   to 06:09 UTC) gave fine steps of 0.137 to 0.149 mV and 0.169 to 0.182 mV, against 0.139 to
+   0.150 mV and 0.173 to 0.183 mV before. The core grew from 67.70 to 77.70 um in width.
+
+Switching transients over 1.95 V in the core
+   With every clock running at ff_cold, about 90 devices of the comparator core pass 1.95 V at
+   switching edges, in the ringing of the nodes they connect to (switching_stress). Three changes
+   were tried. Sizing the clock buffers (above) cleared their first stages. Reordering the pump's
+   enable stacks and loading its delay inverters (above) brought the worst from 2.394 to 2.047 V,
+   the precharge gate line idle_n, which rings 0.16 V below vss as idle falls. Loading idle_n in
+   the same way brought it to 2.022 V, but the longer pump rows moved the comparator outputs'
+   wiring and their reset overshoot rose from 2.022 to 2.063 V, so that change was taken back. What
+   remains is the ringing of lightly loaded logic nodes through their drivers' gate-drain
+   capacitance, 40 to 170 mV at the fastest corner. pump_d still rings 0.10 V below vss with 20 fF
+   on it, about 30 times its driver's coupling, because its fan-out and the load's own channel
+   charge couple onto it as well. Even a load of that order on every logic node of the core would
+   not hold each within the 60 mV between 1.89 V and 1.95 V. The item stays open with 2.047 V as
+   its best figure.

@@ -51,11 +51,11 @@ INPUT_FINGERS = [
 ROWS = [
     ("n", "", "xpump_a.xcpn|xpump_a.xcnn", "up"),
     ("p", "", "xpump_a.xcpp|xpump_a.xcnp xpump_a.xrp|xpump_a.xrn", "up"),
-    ("n", "xpump_a.xd1n xpump_a.xd2n xpump_a.xi1n xpump_a.xi2n xpump_a.xi3n xpump_a.xkn",
+    ("n", "xpump_a.xd1n xpump_a.xd1cn xpump_a.xd2n xpump_a.xd2cn xpump_a.xi1n xpump_a.xi2n xpump_a.xi3n xpump_a.xkn",
      "xpump_a.xtdp+xpump_a.xcdp+xpump_a.xpdp|xpump_a.xtdn+xpump_a.xcdn+xpump_a.xpdn "
      "xpump_a.xkdp+xpump_a.xccdp|xpump_a.xkdn+xpump_a.xccdn "
      "xpump_a.xb1n|xpump_a.xa1n xpump_a.xb2n|xpump_a.xa2n xpump_a.xb3n|xpump_a.xa3n xpump_a.xb4n|xpump_a.xa4n", "up"),
-    ("p", "xpump_a.xd1p xpump_a.xd2p xpump_a.xi1p xpump_a.xi2p xpump_a.xi3p xpump_a.xkp",
+    ("p", "xpump_a.xd1p xpump_a.xd1cp xpump_a.xd2p xpump_a.xd2cp xpump_a.xi1p xpump_a.xi2p xpump_a.xi3p xpump_a.xkp",
      "xpump_a.xtup+xpump_a.xcup+xpump_a.xpup|xpump_a.xtun+xpump_a.xcun+xpump_a.xpun "
      "xpump_a.xkup+xpump_a.xccup|xpump_a.xkun+xpump_a.xccun "
      "xpump_a.xb1p|xpump_a.xa1p xpump_a.xb2p|xpump_a.xa2p xpump_a.xb3p|xpump_a.xa3p xpump_a.xb4p|xpump_a.xa4p", "up"),
@@ -75,6 +75,7 @@ EDGE = 0.15
 PIN_JOG = 0.30
 LINE = 0.30
 TRACK = 0.40
+MET3_AREA = 0.24
 TRACK_PITCH = 0.75
 SPINE = 0.40
 SPINE_PITCH = 1.00
@@ -585,6 +586,10 @@ def route(rects, rows, partner, axis):
                 names.append(partner[net])
             xs = [x for pin_net, x, *_ in row["pins"] if pin_net in names] + [x for name in names for x in spines.get(name, [])]
             left, right = min(xs) - 0.25, max(xs) + 0.25
+            # Stretch a one-pin stub to the met3 minimum area (met3.6)
+            if right - left < MET3_AREA / TRACK:
+                stretch = (MET3_AREA / TRACK - (right - left)) / 2 + GRID
+                left, right = snap(left - stretch), snap(right + stretch)
             shapes.append(("met3", left, y_track - TRACK / 2, right, y_track + TRACK / 2))
             labels.setdefault(net, (snap((left + right) / 2), y_track, "met3"))
         for net, x, y_pin, up in row["pins"]:
