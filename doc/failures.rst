@@ -245,21 +245,21 @@ Clock buffers over-stressed by their own input edges
    coarse output stages now carry eight times the first stage's gate area, with width and length
    scaled together for the short and pump buffers so that their output edges keep their speed. In
    the switching_stress deck (``make switching-stress``, every clock driver input running, ff_cold,
-   2026-12-24 05:58 UTC) no first stage passes 1.944 V. The coarse outputs still ring to 1.987 V,
-   because each drives only the pump's four select gates.
+   2026-12-24 06:21 UTC, commit ff135dc) no first stage passes 1.930 V. The coarse outputs still
+   ring to 1.979 V, because each drives only the pump's four select gates.
 
 Pump enable stacks driven below vss
-   The same deck showed 2.39 V across the top device of both pump enable NANDs at ff_cold, with
-   the two nodes inside the stack at -0.5 V. The comparator output sat on top and the delayed pump
-   in the middle. When the output was low, the stack nodes were discharged to vss under an off top
+   The same deck at commit 3f09144 showed 2.39 V across the top device of both pump enable NANDs
+   at ff_cold, with the two nodes inside the stack at -0.5 V. The comparator output sat on top and
+   the delayed pump in the middle. When the output was low, the stack nodes were discharged to vss under an off top
    device during the pulse, and the falling delayed pump then kicked them below vss until their
    junctions conducted, at every pump pulse. The delayed pump now sits next to the output and pump
    next to vss. pump falls first and the delayed pump last, so the stack nodes are charged from the
    output before they float, and the worst of the stack is 1.994 V. The delay inverters rang
-   pump_d 0.31 V past both rails, because their 0.5 um channels coupled pump's edge onto a node
+   pump_d 0.21 V above avdd and 0.31 V below vss, because their 0.5 um channels coupled pump's edge onto a node
    that carried only a few gates. They are now minimum inverters, each loaded with about 20 fF of
    n- and p-channel gate. The hold bench at tt and ff_cold with +-22 mV injected (2026-12-24 05:58
-   to 06:09 UTC) gave fine steps of 0.137 to 0.149 mV and 0.169 to 0.182 mV, against 0.139 to
+   to 06:09 UTC, the design of commit ff135dc) gave fine steps of 0.137 to 0.149 mV and 0.169 to 0.182 mV, against 0.139 to
    0.150 mV and 0.173 to 0.183 mV before. The core grew from 67.70 to 77.70 um in width.
 
 Switching transients over 1.95 V in the core

@@ -175,13 +175,16 @@ make check     # builds everything, runs the tests, runs signoff on each configu
 comparator core. One bench at one corner runs with `signoff sim signoff/scola.toml BENCH --corner
 tt`. `make check` prints the user and system CPU time of each `signoff run`.
 
-Three longer runs stay out of CI, and their results are written down. `make crossings` runs each
+Four longer runs stay out of CI, and their results are written down. `make crossings` runs each
 block's shortest bench at the corners that the specification's ranges allow beyond the five
 locked ones and writes the generated Corner crossings document. `make hold-network` runs the hold
 bench at tt and ss_cold on the converter's own top-plate network against its 50 ohm sources.
 `make reach` runs the hold bench at the five corners with 35 mV injected either way, five times
 the 7 mV raw offset sigma, which the calibration must cancel within its 200 updates (Design
-review, R4-1).
+review, R4-1). `make switching-stress` runs the sampler deck at ff_cold with every clock driver
+input on 100 ps edges, as the converter drives them, and prints the largest terminal voltage of
+any 1.8 V device. Its result stands in the open items (Design failures, Switching transients over
+1.95 V in the core).
 
 ## Tools
 
