@@ -3,12 +3,12 @@
 
 * Delayed pump
 * Two minimum inverters, each loaded with about 20 fF of gate capacitance,
-* delay pump by about 0.2 ns. The share switches need pump and its delayed
-* copy, the precharge switches need both low, so the two never conduct
-* together at either edge of pump. The load keeps each inverter's own input
-* coupling small. With 0.5 um inverters and no load, pump_d rang 0.31 V past
-* avdd and vss at ff, 1.89 V and -40 C. The n-channel part holds the node near
-* avdd, the p-channel part near vss.
+* delay pump by 1.1 ns at ff, 1.89 V and -40 C (switching_stress). The share
+* switches need pump and its delayed copy, the precharge switches need both
+* low, so the two never conduct together at either edge of pump. The load
+* keeps each inverter's own input coupling small. With 0.5 um inverters and no
+* load, pump_d rang 0.21 V above avdd and 0.31 V below vss at that corner. The
+* n-channel part holds the node near avdd, the p-channel part near vss.
 xd1p pump_1 pump avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd1n pump_1 pump vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1cn vss pump_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

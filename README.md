@@ -54,9 +54,9 @@ vin_n -> [bootstrap_switch] -> top_n -+-    comparator B + pump B     |
 
 The comparator core is the one drawn block. `tools/draw_cmp_core.py` draws it with gdstk from the
 device sizes of its three netlists (`make layout` writes `build/layout/cmp_core.gds`, which is never
-committed), and `make layout-png` draws the picture above. The core measures 67.70 by 311.52 um,
-21090 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-24 at 00:55
-UTC, commit 5651905). Comparator B is the mirror image of A about the horizontal axis, and each
+committed), and `make layout-png` draws the picture above. The core measures 77.70 by 311.52 um,
+24205 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` in the CI run of
+2026-12-24 at 06:50 UTC, commit 8b89093). Comparator B is the mirror image of A about the horizontal axis, and each
 comparator is symmetric about its own vertical axis, so both see the same gradients and the same
 wiring.
 
@@ -77,29 +77,27 @@ which keeps every n-diffusion within the 15 um of LU.2.
 The top plates cross the axis without running beside each other. top_p, on the outer gates, has
 the axis track to itself, and top_n joins its two inner gates along the row and crosses the axis
 on one met2 line, which both comparators share. The extracted wiring is 2.80 fF on top_p and
-2.31 fF on top_n. The top_load bench, which measures top_p, read 99.12 fF at ss_hot on 2026-12-24
-at 00:37 UTC (commit 9ccdb0b), against 98.32 fF before the pairs were interleaved (2026-12-23,
-23:38 UTC, commit 894b4cc).
+2.31 fF on top_n. The top_load bench measures both plates, and top_p is the heavier (Results).
 
 The calibration nodes run between their 10 pF capacitors, the pump and the input row on a met5
 spine over a grounded met4 shield, which covers every pump, clock and logic track the spine
 crosses. In the extraction of the run above, all pump, clock and logic nets together couple
-2.0 fF to calp_a, 0.6 fF of it from the gate lines of its own share switches, where the earlier
+1.8 fF to calp_a, 0.6 fF of it from the gate lines of its own share switches, where the earlier
 unshielded met4 spine had 4.6 fF (commit 9ccdb0b). The shield stops where the pump's branch
-tracks end, so that each switched pump node keeps about 2.1 to 2.5 fF of wiring, which the pump
+tracks end, so that each switched pump node keeps about 2.0 to 2.7 fF of wiring, which the pump
 netlist counts in its node capacitances. The 10 pF capacitors lie at both ends, side by side and
 alike for each comparator, and take most of the area.
 
 `signoff/cmp_core.toml` holds the drawn core alone: DRC in KLayout and Magic, LVS in Netgen, the
 extraction, its decision time for a 0.5 LSB input (at most 4 ns at every corner, from the timing
-budget of the architecture, 3.75 ns at ss_cold in the 00:55 UTC run) and one planted layout fault, an
+budget of the architecture, 3.80 ns at ss_cold in that run) and one planted layout fault, an
 lvt device drawn without its lvtn layer, which LVS must catch. Every bench of `signoff/scola.toml`
 that includes the core simulates its extracted layout.
 
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a
-fresh clone of commit 2c13923, started on 2026-12-24 at 01:06 UTC. The converter's benches
+fresh clone of commit 8b89093, started on 2026-12-24 at 06:50 UTC. The converter's benches
 simulate the extracted comparator core and the schematics of the other blocks. The run's table
 is left in `build/signoff/scola/spec/table.md`, and `make check` prints it. Its verdict was
 SIGNOFF OPEN, with only the items of `signoff/pending` failing.
@@ -107,57 +105,57 @@ SIGNOFF OPEN, with only the items of `signoff/pending` failing.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | convert_tt, code error of eight DC levels | at most 2 LSB | 0.464 LSB | tt | extracted core, other blocks schematic |
-| convert, the same at every corner | at most 2 LSB | 0.679 LSB | ff_cold | extracted core, other blocks schematic |
-| gain_error (reported) | none | 1.554 to 2.388 % | every corner | extracted core, other blocks schematic |
-| residual_offset, 10 samples | at most 0.5 mV | 0.354 mV | ff_cold, sample 3 | extracted core |
-| offset_difference, 10 samples | at most 0.7 mV | 0.417 mV | tt, sample 1 | extracted core |
-| offset_difference_stretch | at most 0.4 mV | 0.417 mV, missed (stretch) | tt, sample 1 | extracted core |
-| offset_before_cal (reported) | none | 1.49 to 18.51 mV | every corner | extracted core |
-| raw_offset_sigma_a and _b, 10 samples | at most 7 mV | 6.92 mV (A) and 6.02 mV (B) | tt and ss_cold | extracted core |
-| cal_inject_pos and cal_inject_neg, +-22 mV | at most 0.5 mV | 0.146 and 0.354 mV | ss_hot and ff_cold | extracted core |
-| cal_droop | at most 0.025 mV | 0.0002 mV | ff_hot, sample 4 | extracted core |
-| cal_reach, estimated from the steps | at least 35 mV | 48.3 mV | ss_hot, sample 4 | extracted core |
-| comparator_noise, from .noise | at most 0.6 mV | 0.291 mV | ss_hot | extracted core |
-| decision_time, 0.5 LSB input | at most 4 ns | 3.75 ns | ss_cold | extracted core (cmp_core.toml) |
-| top_parasitic, top_p | at most 100 fF | 99.12 fF | ss_hot | extracted core, other blocks schematic |
-| sampler_sfdr | at least 68 dB | 91.88 dB | ff_hot | schematic, real DAC drivers |
+| convert, the same at every corner | at most 2 LSB | 0.631 LSB | ff_cold | extracted core, other blocks schematic |
+| gain_error (reported) | none | 1.554 to 2.406 % | every corner | extracted core, other blocks schematic |
+| residual_offset, 10 samples | at most 0.5 mV | 0.188 mV | tt, sample 2 | extracted core |
+| offset_difference, 10 samples | at most 0.7 mV | 0.250 mV | tt, sample 3 | extracted core |
+| offset_difference_stretch | at most 0.4 mV | 0.250 mV (stretch) | tt, sample 3 | extracted core |
+| offset_before_cal (reported) | none | 1.49 to 12.51 mV | every corner | extracted core |
+| raw_offset_sigma_a and _b, 10 samples | at most 7 mV | 5.90 mV (A) and 6.80 mV (B) | ss_cold | extracted core |
+| cal_inject_pos and cal_inject_neg, +-22 mV | at most 0.5 mV | 0.146 and 0.146 mV | ss_hot and ss_cold | extracted core |
+| cal_droop | at most 0.025 mV | 0.0001 mV | ff_hot, sample 9 | extracted core |
+| cal_reach, estimated from the steps | at least 35 mV | 53.5 mV | ss_hot, sample 5 | extracted core |
+| comparator_noise, from .noise | at most 0.6 mV | 0.293 mV | ss_hot | extracted core |
+| decision_time, 0.5 LSB input | at most 4 ns | 3.80 ns | ss_cold | extracted core (cmp_core.toml) |
+| top_parasitic, the heavier plate | at most 100 fF | 99.12 fF (top_p; top_n 98.55 fF) | ss_hot | extracted core, other blocks schematic |
+| sampler_sfdr | at least 68 dB | 91.89 dB | ff_hot | schematic, real DAC drivers |
 | sampler_stress | at most 1.95 V | 1.929 V | ff_cold | schematic, real DAC drivers |
 | switch_ron | at most 100 ohm | 80.1 ohm | ss_hot | schematic |
 | dac_settle | at most 4 ns | 3.60 ns | ss_cold | schematic |
 | short_ron | at most 900 ohm | 500 ohm | ss_cold | schematic |
-| short_residue | at most 0.05 mV | 0.022 mV | ss_cold | extracted core, other blocks schematic |
-| short_kick | at most 0.2 mV | 0.190 mV | ss_cold | extracted core, other blocks schematic |
-| loop_updates and loop_progress | 0 and at most 50 % | 0 and 45 % | ss_cold | extracted core, other blocks schematic |
-| power | at most 600 uW | 225.4 uW | tt | transistors, synthesised controller as kit cells |
+| short_residue | at most 0.05 mV | 0.023 mV | ss_cold | extracted core, other blocks schematic |
+| short_kick | at most 0.2 mV | 0.191 mV | ss_cold | extracted core, other blocks schematic |
+| loop_updates and loop_progress | 0 and at most 50 % | 0 and 39.9 % | ss_cold | extracted core, other blocks schematic |
+| power | at most 600 uW | 226.5 uW | tt | transistors, synthesised controller as kit cells |
 | logic_bench and logic_reset | 0 and 0 | 0 and 0 | | Verilator and Icarus |
 | sndr, model_agreement | | not measured | | the model is not built |
 | logic_setup_slack, logic_hold_slack, logic_routing | | not measured | | the controller is not routed |
 
 The calibration reaches five times the 7 mV raw offset sigma at every corner: `make reach` (hold
-with +-35 mV injected, 2026-12-24 00:21 to 00:27 UTC) cancelled every case to residuals of 0.021
-to 0.229 mV. The fine step of the pump, 0.102 to 0.183 mV at the input with +-22 mV injected,
+with +-35 mV injected, 2026-12-24 07:48 to 08:01 UTC, the design of commit 8b89093) cancelled
+every case to residuals of 0.021 to 0.188 mV. The fine step of the pump, 0.102 to 0.182 mV at the input with +-22 mV injected in the CI run above,
 stays in the open items until the model shows its effect.
 
 ### CPU time
 
 Each `signoff run` is timed by `make check` and runs four benches at a time. In the CI run above,
-`signoff/cmp_core.toml` used 51 s of user CPU, and `signoff/scola.toml` 12225 s of user and 63 s
-of system CPU (3219 s wall on eight cores), 204 minutes in all against the 170 minutes that a
+`signoff/cmp_core.toml` used 56 s of user CPU, and `signoff/scola.toml` 11774 s of user and 70 s
+of system CPU (3127 s wall on eight cores), 197 minutes in all against the 170 minutes that a
 2-core CI machine allows. The open items hold the excess. The runs of each bench, summed from
 their run folders' file times:
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| hold | 60 | 9209 |
-| convert | 5 | 1115 |
-| sampler | 5 | 804 |
-| loop | 2 | 591 |
-| sampler_stress | 5 | 248 |
-| power | 1 | 165 |
-| driver_settle, switch_ron, logic, short, top_load, noise, cdac_units | 25 | 133 |
-| core_decision (cmp_core.toml) | 5 | 44 |
+| hold | 60 | 8527 |
+| convert | 5 | 1148 |
+| sampler | 5 | 848 |
+| loop | 2 | 653 |
+| sampler_stress | 5 | 314 |
+| power | 1 | 175 |
+| switch_ron, driver_settle, short, top_load, logic, noise, cdac_units | 25 | 155 |
+| core_decision (cmp_core.toml) | 5 | 50 |
 
-The hold runs take about 150 s each. Their 400 update cycles hold four fifths of the solver's
+The hold runs take about 140 s each. Their 400 update cycles hold four fifths of the solver's
 points, because every pump pulse needs about 40 steps of its own (Design failures, Hold on the
 extracted core over the CI time budget).
 
