@@ -228,8 +228,8 @@ figures. Each was repaired before the core was drawn.
        same power to 0.001 uW), the converter benches' calibration pre-run takes 100 updates with
        steps of up to 2 ns, and the sampler bench's step ceiling is 1 ns in place of 0.2 ns.
      - The user and system time of each ``signoff run`` that ``.ci/run`` prints, given in the README
-       with the run that made it. Not met: with the extracted core the CI run of 2026-12-24 06:50
-       UTC used 197.2 minutes of user CPU, 8527 s of it in the 60 hold runs, and the excess stands
+       with the run that made it. Not met: with the extracted core the CI run of 2026-12-24 08:02
+       UTC used 180.2 minutes of user CPU, 7749 s of it in the 60 hold runs, and the excess stands
        in the open items.
    * - R3-10
      - ``make convert``, tried as a new user would, printed no codes and ended in an error, because

@@ -138,24 +138,26 @@ stays in the open items until the model shows its effect.
 
 ### CPU time
 
-Each `signoff run` is timed by `make check` and runs four benches at a time. In the CI run above,
-`signoff/cmp_core.toml` used 56 s of user CPU, and `signoff/scola.toml` 11774 s of user and 70 s
-of system CPU (3127 s wall on eight cores), 197 minutes in all against the 170 minutes that a
-2-core CI machine allows. The open items hold the excess. The runs of each bench, summed from
+Each `signoff run` is timed by `make check` and runs four benches at a time. In the CI run on a
+fresh clone of commit 066727d, started on 2026-12-24 at 08:02 UTC, which read the same figures as
+the run above, `signoff/cmp_core.toml` used 50 s of user CPU, and `signoff/scola.toml` 10760 s of
+user and 61 s of system CPU (2865 s wall on eight cores), 180 minutes in all against the 170
+minutes that a 2-core CI machine allows. The run of 06:50 UTC, on a busier machine, used 197
+minutes. The open items hold the excess. The runs of each bench in the 08:02 UTC run, summed from
 their run folders' file times:
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| hold | 60 | 8527 |
-| convert | 5 | 1148 |
-| sampler | 5 | 848 |
-| loop | 2 | 653 |
-| sampler_stress | 5 | 314 |
-| power | 1 | 175 |
-| switch_ron, driver_settle, short, top_load, logic, noise, cdac_units | 25 | 155 |
-| core_decision (cmp_core.toml) | 5 | 50 |
+| hold | 60 | 7749 |
+| convert | 5 | 1102 |
+| sampler | 5 | 754 |
+| loop | 2 | 644 |
+| sampler_stress | 5 | 258 |
+| power | 1 | 151 |
+| driver_settle, switch_ron, logic, short, top_load, noise, cdac_units | 25 | 142 |
+| core_decision (cmp_core.toml) | 5 | 44 |
 
-The hold runs take about 140 s each. Their 400 update cycles hold four fifths of the solver's
+The hold runs take about 130 s each. Their 400 update cycles hold four fifths of the solver's
 points, because every pump pulse needs about 40 steps of its own (Design failures, Hold on the
 extracted core over the CI time budget).
 
