@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/scola.toml
 
-.PHONY: all setup tables convert layout layout-png check test logic-test signoff-run pending clean
+.PHONY: all setup tables convert bench layout layout-png check test logic-test signoff-run pending clean
 
 all: cosim synth
 
@@ -30,6 +30,15 @@ convert: setup cosim layout
 	@grep -s -e '^convert: ' -e ' = ' $(CONVERT_LOG) || true
 	@grep -qs '^convert: finished' $(CONVERT_LOG) && grep -qs '^code_error_lsb = ' $(CONVERT_LOG) \
 		|| { echo "convert: the conversion did not complete"; exit 1; }
+
+# One bench at one corner, with the controller builds and the core layout that it needs
+# Rows with mismatch samples run the nominal sample only unless SAMPLES is given.
+BENCH ?= hold
+CORNER ?= tt
+SAMPLES ?= 0
+bench: setup all layout
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j $(SIGNOFF_JOBS) \
+		--out build/bench/$(BENCH)/$(CORNER)
 
 # Block benches at the corner crossings, written to doc/crossings.rst
 .PHONY: crossings
@@ -65,9 +74,9 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each timed; the open items are printed whatever the verdict
-# Four runs at a time, the setting at which the README gives each bench's CPU time
+# One run a core
 CONFIGS := signoff/cmp_core.toml $(CONFIG)
-SIGNOFF_JOBS ?= 4
+SIGNOFF_JOBS ?= $(shell nproc)
 TIMED_RUN := TIMEFORMAT="signoff: %U s user and %S s system CPU, %R s wall"; time $(SIGNOFF) run -j $(SIGNOFF_JOBS)
 
 check: setup all layout test logic-test

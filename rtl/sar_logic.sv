@@ -84,18 +84,28 @@ module sar_logic (
     end
   end
 
+  // Flag a saturated conversion
+  // A code of 0 or 1023 can leave the top plates apart by far more than one LSB, which the short
+  // cannot settle before the calibrating firing, so that conversion moves no pump. X still fires
+  // on the shorted plates and its decision is dropped, so the plates, the supplies and the clock
+  // sequence see every conversion alike. The decisions stay in place from 11.5 T to cycle 0.
+  logic saturated;
+
+  assign saturated = &{up, last_decision} || ~|{up, last_decision};
+
   // Count calibration updates
   logic [6:0] updates_a;
   logic [6:0] updates_b;
 
   // Count each update as its calibrating firing starts, so that coarse never moves while a pump pulse is high.
+  // A skipped update does not count, so that the coarse window still holds 80 coarse steps.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       updates_a <= '0;
       updates_b <= '0;
       coarse_a  <= 1'b1;
       coarse_b  <= 1'b1;
-    end else if (next_cycle == LAST_CYCLE) begin
+    end else if (next_cycle == LAST_CYCLE && !saturated) begin
       if (!odd) begin
         if (updates_a == COARSE_UPDATES)
           coarse_a <= 1'b0;
@@ -129,7 +139,7 @@ module sar_logic (
     end else begin
       sample    <= cycle == 4'd0;
       short_set <= late;
-      pump_set  <= last_cycle;
+      pump_set  <= last_cycle && !saturated;
 
       for (int i = 0; i < 9; i++) begin
         if (cycle == 4'd0) begin

@@ -15,8 +15,12 @@ from scola.waveforms import read_wrdata
 PERIOD = 15.38e-9
 CYCLES = 13
 LEVELS_V = np.linspace(-1.1, 1.1, 8)
+# Warm-up conversions 0.3 V beyond full scale, one on each comparator and of each sign, so that
+# every run converts through saturation
+WARMUP_LEVELS_V = np.array([1.5, -1.5])
+WARMUP_CONVERSIONS = len(WARMUP_LEVELS_V)
+FULL_SCALE_CODES = (0, 1023)
 RESET_CYCLES = 8.25
-WARMUP_CONVERSIONS = 1
 COSIM = Path("build/rtl/sar_logic_cosim.so")
 
 # Controller ports in the order of the cosim vectors, most significant bit first
@@ -27,7 +31,7 @@ OUTPUTS = (["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + DAC_BITS
            + ["coarse_b", "coarse_a", "pump_b", "pump_a", "clk_b", "clk_a", "short", "sample"])
 TO_ANALOG = ["sample", "short", "clk_a", "clk_b", "pump_a", "pump_b", "coarse_a", "coarse_b"] + DAC_BITS
 OBSERVED = ["valid"] + [f"data{bit}" for bit in range(9, -1, -1)] + ["sample"]
-RESIDUE_NODES = ["top_p", "top_n", "clk_a", "clk_b"]
+RESIDUE_NODES = ["top_p", "top_n", "clk_a", "clk_b", "pump_a", "pump_b"]
 # Integration windows of the calibrating decision, from a quarter of the first stage's
 # integration time at ss_hot to the core's decision time limit
 KICK_SHORTEST = 0.25e-9
@@ -44,8 +48,8 @@ def conversion_start(index):
 
 
 def input_levels():
-    """Differential level of every conversion, the warm-up ones at the first level."""
-    return np.concatenate([np.full(WARMUP_CONVERSIONS, LEVELS_V[0]), LEVELS_V])
+    """Differential level of every conversion, the over-range warm-up ones first."""
+    return np.concatenate([WARMUP_LEVELS_V, LEVELS_V])
 
 
 def input_pwl(sign, vcm, levels):
@@ -167,6 +171,41 @@ def calibrating_edges(time, vectors, count):
     return np.array(found)
 
 
+def pump_pulses(time, vectors, count):
+    """Pump pulses of either comparator that each of count conversions starts.
+
+    Conversion n's pump pulse comes at 12.5 T, so every pulse from its calibrating
+    firing at 12 T to that of the next conversion belongs to it.
+    """
+    pulses = np.zeros(count, dtype=int)
+    for name in ("pump_a", "pump_b"):
+        rises = rising_edges(time, vectors[name])
+        for index in range(count):
+            start = conversion_start(index) + 12 * PERIOD
+            stop = conversion_start(index + 1) + 12 * PERIOD
+            pulses[index] += np.count_nonzero((rises > start) & (rises <= stop))
+    return pulses
+
+
+def saturated_pumps(codes, pulses):
+    """Pump pulses after conversions at code 0 or 1023, and the mask of conversions that pumped.
+
+    Every other conversion must pump exactly once, and at least one must saturate,
+    or the run cannot show the over-range case.
+    """
+    codes = np.asarray(codes)
+    pulses = np.asarray(pulses)
+    if codes.shape != pulses.shape or codes.size == 0:
+        raise ValueError(f"{codes.size} codes against {pulses.size} pump counts")
+    saturated = np.isin(codes, FULL_SCALE_CODES)
+    if not np.any(saturated):
+        raise ValueError("no conversion saturated, so the over-range case was not converted")
+    wrong = np.flatnonzero(~saturated & (pulses != 1))
+    if wrong.size:
+        raise ValueError(f"conversion {wrong[0]} (code {codes[wrong[0]]}) started {pulses[wrong[0]]} pump pulses, not one")
+    return int(np.sum(pulses[saturated])), pulses > 0
+
+
 def short_residues(time, vectors, edges):
     """Top-plate difference at each calibrating edge, in volts."""
     return np.interp(edges, time, vectors["top_p"]) - np.interp(edges, time, vectors["top_n"])
@@ -245,13 +284,18 @@ def main():
         if min(abs(instant - edge) for edge in edges) < 20e-9:
             raise RuntimeError(f"sampling instant {instant:.4g} s lies within 20 ns of an input step")
 
-    # Read the plates at every calibrating firing
+    # Count the pump pulses after saturated conversions
+    pulses = pump_pulses(time, vectors, len(levels))
+    saturated_pulses, pumped = saturated_pumps(codes, pulses)
+
+    # Read the plates at every calibrating firing whose decision reaches a pump
     edges = calibrating_edges(time, vectors, len(levels))
     residues = short_residues(time, vectors, edges)
     kicks = short_kicks(time, vectors, edges)
     peaks = short_peaks(time, vectors, edges)
     for index, (residue, kick, peak) in enumerate(zip(residues, kicks, peaks)):
-        print(f"convert: conversion {index} short residue {1e3 * residue:+.5f} mV, "
+        print(f"convert: conversion {index} at {levels[index]:+.4f} V, code {codes[index]}, "
+              f"{pulses[index]} pump pulses, short residue {1e3 * residue:+.5f} mV, "
               f"kick {1e3 * kick:+.5f} mV mean, {1e3 * peak:+.5f} mV peak")
 
     # Check the slope before the fit, which a swapped or halved DAC would pass
@@ -263,8 +307,9 @@ def main():
     print(f"convert: slope {slope:.1f} codes/V")
     print(f"code_error_lsb = {code_error_lsb(LEVELS_V, codes):.3f}")
     print(f"gain_error_pct = {gain_error_pct(LEVELS_V, codes):.3f}")
-    print(f"short_residue_mv = {worst_residue(residues):.5f}")
-    print(f"short_kick_mv = {worst_residue(kicks):.5f}")
+    print(f"short_residue_mv = {worst_residue(residues[pumped]):.5f}")
+    print(f"short_kick_mv = {worst_residue(kicks[pumped]):.5f}")
+    print(f"saturated_pump_pulses = {saturated_pulses}")
     print("convert: finished")
     return 0
 

@@ -181,6 +181,65 @@ def test_missing_calibrating_firing_fails():
         calibrating_edges(time, vectors, 3)
 
 
+def pump_run(count, pulses):
+    """Pump waveforms with one 0.5 T pulse of pump_a or pump_b at each (conversion, name, cycle) of pulses."""
+    stop = conversion_start(count) + PERIOD
+    time = np.arange(0, stop, STEP)
+    vectors = {"pump_a": np.zeros_like(time), "pump_b": np.zeros_like(time)}
+    for index, name, cycle in pulses:
+        rise = conversion_start(index) + cycle * PERIOD + 0.4e-9
+        vectors[name][(time >= rise) & (time < rise + 0.5 * PERIOD)] = VDD
+    return time, vectors
+
+
+def test_pump_pulses_belong_to_the_conversion_that_starts_them():
+    print("checking that each pump pulse is counted once, for the conversion before it")
+    time, vectors = pump_run(4, [(0, "pump_a", 12.5), (2, "pump_a", 12.5), (2, "pump_b", 3), (3, "pump_b", 12.5)])
+    # the stray pulse at 3 T of conversion 2 belongs to conversion 1
+    assert list(convert.pump_pulses(time, vectors, 4)) == [1, 1, 1, 1]
+    time, vectors = pump_run(4, [(0, "pump_a", 12.5), (2, "pump_b", 12.5), (3, "pump_a", 12.5), (3, "pump_b", 12.8)])
+    assert list(convert.pump_pulses(time, vectors, 4)) == [1, 0, 1, 2]
+
+
+def test_pump_that_never_switches_fails():
+    time, vectors = pump_run(2, [(0, "pump_a", 12.5)])
+    with pytest.raises(ValueError, match="never switches"):
+        convert.pump_pulses(time, vectors, 2)
+
+
+@pytest.mark.parametrize("codes, pulses, expected", [
+    ([1023, 0, 5, 900], [0, 0, 1, 1], 0),
+    ([1023, 0, 5, 900], [0, 2, 1, 1], 2),
+    ([0, 1023, 5, 900], [1, 0, 1, 1], 1),
+    ([5, 900, 0, 1023], [1, 1, 1, 3], 4),
+])
+def test_pumps_after_saturation_are_counted_for_either_sign(codes, pulses, expected):
+    print(f"checking codes {codes} with pump pulses {pulses}")
+    count, pumped = convert.saturated_pumps(codes, pulses)
+    assert count == expected
+    assert list(pumped) == [bool(p) for p in pulses]
+
+
+@pytest.mark.parametrize("codes, pulses, message", [
+    ([5, 900, 512], [1, 1, 1], "no conversion saturated"),
+    ([1023, 5, 900], [0, 0, 1], "conversion 1"),
+    ([1023, 5, 900], [0, 1, 2], "conversion 2"),
+    ([1023, 5], [0, 1, 1], "codes against"),
+    ([], [], "codes against"),
+])
+def test_unusable_pump_record_fails(codes, pulses, message):
+    print(f"checking that codes {codes} with pump pulses {pulses} fail")
+    with pytest.raises(ValueError, match=message):
+        convert.saturated_pumps(codes, pulses)
+
+
+def test_warm_up_converts_beyond_full_scale_on_each_comparator():
+    levels = convert.input_levels()
+    # conversion 0 calibrates A and conversion 1 calibrates B
+    assert levels[0] >= 1.45 and levels[1] <= -1.45
+    assert list(levels[convert.WARMUP_CONVERSIONS:]) == list(convert.LEVELS_V)
+
+
 @pytest.mark.parametrize("residues", [[1e-4, -3e-4], [-3e-4, 1e-4]])
 def test_worst_residue_in_either_order(residues):
     print(f"checking the worst of {residues}")

@@ -6,8 +6,8 @@ module sar_logic_tb;
 
   localparam real PERIOD = 15.38;
   localparam int CYCLES = 13;
-  localparam int FIRST_RUN = 180;
-  localparam int SECOND_RUN = 170;
+  localparam int FIRST_RUN = 260;
+  localparam int SECOND_RUN = 200;
   localparam int CONSTANT_RUN = 20;
   localparam int MODEL_RUN = 60;
   localparam int COARSE_UPDATES = 80;
@@ -22,6 +22,7 @@ module sar_logic_tb;
     SHORT_WINDOW,
     CAL_FIRING,
     PUMP_PULSE,
+    SATURATED_SKIP,
     COARSE_WINDOW,
     COARSE_STEADY,
     PULSE_COUNTS,
@@ -40,7 +41,7 @@ module sar_logic_tb;
   string check_name [CHECK_COUNT] = '{
     "reset state", "asynchronous reset", "known outputs", "comparator alternation",
     "sample window", "short window", "calibrating firing", "pump pulse",
-    "coarse window", "coarse steady during pump", "one pulse per conversion",
+    "no pump after a saturated conversion", "coarse window", "coarse steady during pump", "one pulse per conversion",
     "valid strobe", "valid every 13 cycles", "DAC switching", "data held between strobes",
     "all decisions high give 1023", "all decisions low give 0", "code patterns",
     "one valid per conversion with constant input", "codes from the comparator model"
@@ -86,6 +87,7 @@ module sar_logic_tb;
   int         fine_pulses_a = 0;
   int         fine_pulses_b = 0;
   bit         coarse_after_fine = 1'b0;
+  int         skipped [2][2];
   realtime    last_valid = 0;
   int         valid_strobes = 0;
 
@@ -110,6 +112,10 @@ module sar_logic_tb;
         code[n] = 10'd1023;
       else if (first && n < 40)
         code[n] = 10'd0;
+      else if (!first && n >= 150 && n < 160)
+        code[n] = 10'd1023;
+      else if (!first && n >= 160 && n < 170)
+        code[n] = 10'd0;
       else if (n < 46)
         code[n] = n[0] ? 10'h155 : 10'h2AA;
       else if (n == 46)
@@ -119,6 +125,11 @@ module sar_logic_tb;
       else
         code[n] = next_random();
     end
+  endfunction
+
+  // Conversions that must move no pump
+  function automatic bit saturated(logic [9:0] value);
+    return value == 10'd0 || value == 10'd1023;
   endfunction
 
   // Code of an ideal converter
@@ -217,19 +228,23 @@ module sar_logic_tb;
 
   function automatic void check_pulse_counts(int n);
     bit x_is_a = n % 2 == 0;
+    bit update = !saturated(code[n % FIRST_RUN]);
     expect_that(PULSE_COUNTS, rises_sample == 1, $sformatf("%0d sample pulses", rises_sample));
     expect_that(PULSE_COUNTS, rises_short == 1, $sformatf("%0d short pulses", rises_short));
     expect_that(PULSE_COUNTS, rises_valid == 1, $sformatf("%0d valid pulses", rises_valid));
     expect_that(PULSE_COUNTS, rises_clk_a == (x_is_a ? 6 : 5), $sformatf("%0d clk_a pulses", rises_clk_a));
     expect_that(PULSE_COUNTS, rises_clk_b == (x_is_a ? 5 : 6), $sformatf("%0d clk_b pulses", rises_clk_b));
-    expect_that(PULSE_COUNTS, rises_pump_a == (x_is_a ? 1 : 0), $sformatf("%0d pump_a pulses", rises_pump_a));
-    expect_that(PULSE_COUNTS, rises_pump_b == (x_is_a ? 0 : 1), $sformatf("%0d pump_b pulses", rises_pump_b));
+    expect_that(PULSE_COUNTS, rises_pump_a == (x_is_a && update ? 1 : 0),
+                $sformatf("conversion %0d: %0d pump_a pulses", n, rises_pump_a));
+    expect_that(PULSE_COUNTS, rises_pump_b == (!x_is_a && update ? 1 : 0),
+                $sformatf("conversion %0d: %0d pump_b pulses", n, rises_pump_b));
   endfunction
 
   // Check every output in one half cycle
   // Slot s is the half cycle that starts at s * T / 2 into the conversion.
   function automatic void check_slot(int n, int c, int s);
     bit         x_is_a = n % 2 == 0;
+    bit         update = !saturated(code[n % FIRST_RUN]);
     bit         fire_x = c >= 2 && c % 2 == 0;
     bit         fire_y = c >= 3 && c <= 11 && c % 2 == 1;
     bit         exp_clk_a = x_is_a ? fire_x : fire_y;
@@ -251,7 +266,7 @@ module sar_logic_tb;
 
     expect_that(SAMPLE_WINDOW, sample == (s == 1 || s == 2), $sformatf("slot %0d sample %b", s, sample));
     expect_that(SHORT_WINDOW, short == (s >= 23), $sformatf("slot %0d short %b", s, short));
-    expect_that(PUMP_PULSE, pump_a == (s == 25 && x_is_a) && pump_b == (s == 25 && !x_is_a),
+    expect_that(PUMP_PULSE, pump_a == (s == 25 && x_is_a && update) && pump_b == (s == 25 && !x_is_a && update),
                 $sformatf("conversion %0d slot %0d pump_a %b pump_b %b", n, s, pump_a, pump_b));
     expect_that(VALID_STROBE, valid == (c == 12), $sformatf("slot %0d valid %b", s, valid));
 
@@ -288,8 +303,20 @@ module sar_logic_tb;
       held_data = data;
     end
 
+    // Check a skipped update, by sign and comparator
+    // The coarse flag must hold through it, so the window still ends after 80 updates made.
+    if (s == 25 && !update) begin
+      skipped[x_is_a][code[n % FIRST_RUN][0]]++;
+      expect_that(SATURATED_SKIP, !pump_a && !pump_b,
+                  $sformatf("conversion %0d with code %0d: pump_a %b pump_b %b", n, code[n % FIRST_RUN],
+                            pump_a, pump_b));
+      expect_that(COARSE_WINDOW, x_is_a ? coarse_a == (calibrations_a <= COARSE_UPDATES)
+                                        : coarse_b == (calibrations_b <= COARSE_UPDATES),
+                  $sformatf("conversion %0d: coarse flag moved on a skipped update", n));
+    end
+
     // Count calibrations and check the coarse flag of the pumping comparator
-    if (s == 25) begin
+    if (s == 25 && update) begin
       if (x_is_a) begin
         calibrations_a++;
         if (coarse_a) coarse_pulses_a++; else fine_pulses_a++;
@@ -325,6 +352,13 @@ module sar_logic_tb;
     expect_that(COARSE_WINDOW, coarse_pulses_b == COARSE_UPDATES && fine_pulses_b > 0,
                 $sformatf("B took %0d coarse updates", coarse_pulses_b));
     expect_that(COARSE_WINDOW, !coarse_after_fine, "coarse update after a fine one");
+    $display("  %s: skipped updates of A %0d low and %0d high, of B %0d low and %0d high",
+             run, skipped[1][0], skipped[1][1], skipped[0][0], skipped[0][1]);
+    for (int comparator = 0; comparator < 2; comparator++)
+      for (int sign = 0; sign < 2; sign++)
+        expect_that(SATURATED_SKIP, skipped[comparator][sign] > 0,
+                    $sformatf("%s: no saturated conversion of sign %0d on comparator %s", run, sign,
+                              comparator == 1 ? "A" : "B"));
     clear_coarse_counts();
   endfunction
 
@@ -336,6 +370,7 @@ module sar_logic_tb;
     fine_pulses_a = 0;
     fine_pulses_b = 0;
     coarse_after_fine = 1'b0;
+    skipped = '{'{0, 0}, '{0, 0}};
   endfunction
 
   // Run conversions from the first cycle 0 after a reset release
