@@ -424,3 +424,124 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
        gain.
      - A reader takes stale figures for the state of the design.
      - Not covered yet. No check reads the documents.
+
+Review of the drawn core
+------------------------
+
+A review of the drawn core at commit 3ca6d01 read the landed circuits, benches and scripts and ran
+the landed benches with other inputs. It found three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - A saturated conversion leaves the top plates apart by the excess, and the short cannot
+       settle it before the calibrating firing at ss_cold. After +-1.5 V the firing saw 1.78 mV of
+       residue and 1.63 mV of kick, after +-1.25 V 0.57 and 0.49 mV (extracted core), against
+       0.05 and 0.2 mV. The +1.5 to +2.4 % gain error makes an input of +-1.2 V saturate already.
+       A sustained over-range input walks each comparator's threshold to the residue, and a
+       clipped sine pushes A and B apart.
+     - fatal to residual offset in service
+     - No pump moves after a conversion at code 0 or 1023, because only such a conversion can
+       leave more than one LSB on the plates. The comparator still fires and its decision is
+       dropped, so that every conversion loads the plates, the supplies and the clocks alike. A
+       skipped update does not count toward the 80 coarse ones, so that the coarse window keeps
+       its 80 steps and the reach is unchanged.
+     - Row ``saturated_updates``: the convert bench's warm-up conversions at +1.5 V and then
+       -1.5 V calibrate A and then B, and no pump pulse may follow either, at every corner. At
+       ss_cold those firings saw 1.781 and -1.778 mV and moved no pump (2026-12-24 15:05 UTC,
+       commit b1a59c4). The controller of commit 3ca6d01 in the same bench at tt gave 2 pulses
+       and failed the row (15:10 UTC). Rows ``short_residue`` and ``short_kick`` are now read
+       over the firings that reach a pump. The logic bench checks that no pump pulse follows a
+       conversion at 0 or 1023 of either sign on either comparator, including a run of them
+       across the end of the coarse window, and that each comparator still takes exactly 80
+       coarse updates.
+   * - R5-3
+     - The README's one-bench command failed on a fresh clone, because nothing had drawn the
+       core's layout. ``make check`` ran four benches at a time on any machine, about 50 minutes
+       of wall time on eight cores.
+     - misleads users
+     - ``make bench BENCH=hold CORNER=tt`` builds the controller and the layout and runs one bench
+       at one corner. ``make check`` runs one bench a core. The comparator netlist's comments
+       now give the measured raw offset sigma.
+     - ``make bench`` on a fresh clone, and the wall time of the CI run in the README.
+
+Review of the over-range change
+-------------------------------
+
+The fix of R5-1 changes the architecture's calibration cycle, so it was reviewed by a reviewer who
+had no part in it. The review read the specification, the architecture and its design review,
+this document, the README, the controller and its logic bench, the converter bench and the pump,
+short and clock driver netlists. It ran the logic bench with four mutated controllers (ignoring
+the last decision, taking the flag from the data register, counting skipped updates, skipping at
+1023 only), each of which failed it. It ran the converter deck once at ss_cold on the extracted
+core with conversions at +1.5, -1.5, -1.178, -1.174, +1.174 and +1.178 V, from the calibrated
+state of the ss_cold convert run of 2026-12-24 15:05 UTC, and the pump's schematic alone at ff_hot
+for 1 ms with no pump pulse, from three states of the calibration nodes. The remaining cases were
+worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - A conversion just inside full scale still moves a pump, and its calibrating firing sees a
+       kick over the 0.2 mV of ``short_kick``. The mean kick follows the input level at about
+       0.17 mV per volt at ss_cold. At -1.178 V (code 1) it was 0.207 mV, at -1.174 V (code 3)
+       0.204 mV, at +1.174 V (code 1020) 0.1995 mV, and +1.178 V (code 1021) left 0.041 mV of
+       residue. The convert bench's levels end at +-1.1 V (codes 35 to 988, 0.191 mV).
+     - costs margin
+     - None yet. The kick predates the change, which did not move it. A DC input in the last
+       few codes at ss_cold calibrates each comparator about 0.2 mV off, inside the 0.5 mV of
+       ``residual_offset``. Reading these levels in CI needs two more conversions a corner.
+     - Open item ``short_kick_full_scale``.
+   * - R6-2
+     - While every conversion saturates, no update holds the calibration, and its nodes drift by
+       leakage with no limit in time. At ff_hot, with calp at 1.40 V and caln at 1.00 V (the
+       balance of a 35 mV raw offset, R4-1), calp - caln fell by 7.2 mV in 1 ms, 0.33 to 0.94 mV
+       at the input at the calibration pair's gain of 0.046 to 0.13. The low-Vt reset switch leaks
+       because its gate is only 0.31 V above calp. With the nodes 10 mV apart near 1.2 V the drift
+       was 0.011 mV in 1 ms. The hold bench's 400 ns cannot show it.
+     - costs margin, fatal to residual offset after 0.5 to 1.5 ms of over-range on a comparator
+       five sigma off at ff_hot
+     - None yet. The reset switch can be made harder to leak (longer, stacked, or regular Vt),
+       and DR2's reset time at ss_cold must then be run again. After the input returns, the
+       calibration recovers by one fine step of 0.10 to 0.18 mV every 400 ns.
+     - Open item ``overrange_drift``.
+   * - R6-3
+     - The converter bench passed a run in which only one warm-up conversion saturated, which
+       would leave one comparator and one sign untested.
+     - hides a fault
+     - The bench fails unless the warm-up codes are 1023 and then 0.
+     - Tests of ``check_warmup`` in the converter bench's tests.
+   * - R6-4
+     - The README and the sign-off file cite R5-1, which this document did not hold yet.
+     - misleads users
+     - Section Review of the drawn core above.
+     - Not covered. No check reads the documents.
+   * - R6-5
+     - The README said that ``make check`` runs four benches at a time. The second warm-up
+       conversion lengthens the converter's transient from 129 to 142 cycles, about 1.5 minutes
+       more CPU a CI run.
+     - misleads users
+     - The README gives the CPU time and the bench times of the CI run after this change.
+     - The CI run's CPU time in the README.
+
+The review found the controller itself sound. The saturation flag comes from the decisions, which
+hold from 11.5 T until they clear at 0.5 T of the next conversion, so the coarse count at 12 T and
+the pump gate at 12.5 T see the same code. A reset at release or in the middle of a conversion
+gives no pump pulse. The skip can be fooled only when the excess over full scale is below the
+offset of the comparator that took the last decision, and then the residue is no larger than that
+offset, as in any conversion. A clipped sine near Nyquist, worked by hand at 1.3 V and 0.4844 and
+0.499 of the sample rate, makes a comparator miss at most 5 or 72 updates in a row (2 to 29 us).

@@ -276,3 +276,14 @@ Switching transients over 1.95 V in the core
    charge couple onto it as well. Even a load of that order on every logic node of the core would
    not hold each within the 60 mV between 1.89 V and 1.95 V. The item stays open with 2.047 V as
    its best figure.
+
+Over-range input biases the calibration
+   A conversion that saturates leaves the top plates apart by the input's excess over full scale,
+   and the short cannot settle that in its half cycle before the calibrating firing at ss_cold.
+   With the warm-up conversions at +1.5 V and -1.5 V the firing saw 1.781 and -1.778 mV of
+   residue and a kick of 1.627 and -1.622 mV mean (convert at ss_cold, 2026-12-24 15:05 UTC,
+   commit b1a59c4), against 0.05 and 0.2 mV. Every update after such a conversion moved the
+   comparator toward that bias. The +1.5 to +2.4 % gain error puts codes 0 and 1023 at about
+   +-1.17 V, so an input inside the 2.4 Vpp full scale already saturates. The controller now
+   moves no pump after a conversion at code 0 or 1023, and the converter bench counts the pump
+   pulses that follow one (row ``saturated_updates``).

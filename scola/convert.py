@@ -18,6 +18,7 @@ LEVELS_V = np.linspace(-1.1, 1.1, 8)
 # Warm-up conversions 0.3 V beyond full scale, one on each comparator and of each sign, so that
 # every run converts through saturation
 WARMUP_LEVELS_V = np.array([1.5, -1.5])
+WARMUP_CODES = [1023, 0]
 WARMUP_CONVERSIONS = len(WARMUP_LEVELS_V)
 FULL_SCALE_CODES = (0, 1023)
 RESET_CYCLES = 8.25
@@ -206,6 +207,14 @@ def saturated_pumps(codes, pulses):
     return int(np.sum(pulses[saturated])), pulses > 0
 
 
+def check_warmup(codes):
+    """Fail unless the warm-up conversions saturated high on A and then low on B."""
+    found = [int(code) for code in codes[:WARMUP_CONVERSIONS]]
+    if found != WARMUP_CODES:
+        raise ValueError(f"warm-up codes {found}, expected {WARMUP_CODES}, so the over-range case was not converted "
+                         "on each comparator")
+
+
 def short_residues(time, vectors, edges):
     """Top-plate difference at each calibrating edge, in volts."""
     return np.interp(edges, time, vectors["top_p"]) - np.interp(edges, time, vectors["top_n"])
@@ -285,6 +294,7 @@ def main():
             raise RuntimeError(f"sampling instant {instant:.4g} s lies within 20 ns of an input step")
 
     # Count the pump pulses after saturated conversions
+    check_warmup(codes)
     pulses = pump_pulses(time, vectors, len(levels))
     saturated_pulses, pumped = saturated_pumps(codes, pulses)
 

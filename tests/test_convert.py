@@ -233,6 +233,18 @@ def test_unusable_pump_record_fails(codes, pulses, message):
         convert.saturated_pumps(codes, pulses)
 
 
+@pytest.mark.parametrize("codes", [[1023, 0, 35, 988], [1023, 0]])
+def test_warm_up_saturated_both_ways_passes(codes):
+    convert.check_warmup(codes)
+
+
+@pytest.mark.parametrize("codes", [[1022, 0, 35], [1023, 1, 35], [0, 1023, 35], [1023, 1023, 35], [1023]])
+def test_warm_up_that_did_not_saturate_both_ways_fails(codes):
+    print(f"checking that warm-up codes {codes[:2]} fail")
+    with pytest.raises(ValueError, match="warm-up codes"):
+        convert.check_warmup(codes)
+
+
 def test_warm_up_converts_beyond_full_scale_on_each_comparator():
     levels = convert.input_levels()
     # conversion 0 calibrates A and conversion 1 calibrates B

@@ -10,6 +10,17 @@ a quarter of its gate area and far weaker (Design review, Change to the calibrat
 pump). No trim is needed at test. A synchronous SystemVerilog controller runs the 13-cycle
 conversion from a 65 MHz bit clock.
 
+An input at or beyond full scale saturates the conversion at code 0 or 1023, and then the top
+plates can be left too far apart for the short to settle before the calibrating firing. The
+controller therefore moves no pump after a conversion at code 0 or 1023. The comparator still fires
+on the shorted plates and its decision is dropped, and the skipped update does not count toward
+the 80 coarse updates after reset (Design review, R5-1). While the input stays over range, each
+comparator's calibration holds, and its offset drifts with the leakage of the calibration nodes
+until the input returns. That drift is small near the balance of a small offset, but at ff_hot a
+comparator calibrated against a 35 mV raw offset can drift 0.33 to 0.94 mV in 1 ms, which stands
+in the open items (Design review, R6-2). After the input returns, each update moves the offset by
+one fine step of 0.10 to 0.18 mV, one update every 400 ns.
+
 ## Block diagram
 
 ```
@@ -172,8 +183,12 @@ make check     # builds everything, runs the tests, runs signoff on each configu
 
 `make tables` writes the gm/ID and inverter delay tables that the device sizes were read from
 (build/tables). `make logic-test` runs the controller test in Verilator. `make layout` draws the
-comparator core. One bench at one corner runs with `signoff sim signoff/scola.toml BENCH --corner
-tt`. `make check` prints the user and system CPU time of each `signoff run`.
+comparator core. `make bench BENCH=hold CORNER=tt` builds what the benches need (the controller
+and the core's layout) and runs one bench at one corner, with the nominal sample alone unless you
+add `SAMPLES=10`. Its log and figures are left in build/bench/BENCH/CORNER. Add
+`CONFIG=signoff/cmp_core.toml` for the core's own bench, core_decision. `make check` runs as many
+benches at a time as the machine has cores and prints the user and system CPU time of each
+`signoff run`.
 
 Four longer runs stay out of CI, and their results are written down. `make crossings` runs each
 block's shortest bench at the corners that the specification's ranges allow beyond the five
