@@ -12,8 +12,10 @@ xtailc tailc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.121
 * 2.5 um2 per device. Its gate, about 31 fF while firing, is the largest part of
 * the top-plate parasitic, which must stay within 100 fF a side (top_load bench:
 * 95.5 fF at tt, 98.5 fF at ss_hot with the wire estimates). The cost is
-* offset: the rms of both comparators' raw offsets over the hold bench's 10
-* samples is 6.4 to 6.8 mV by corner, over the 5 mV budget (listed as open).
+* offset: the raw offset sigma over the hold bench's 10 samples on the
+* extracted core is 4.7 to 6.8 mV by corner (CI run of 2026-12-24 06:50 UTC,
+* read on the 4 mV grid of the raw ramp of that time), above the plan's 5 mV
+* and within the 7 mV that the calibration's reach is sized for.
 xm1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -55,7 +57,7 @@ xln2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * First stage into the latch
 * These also reset the outputs low. At 1 um their mismatch alone gave 7 mV of
-* offset sigma; 6 um brings the comparator to 4.3 mV
+* offset sigma, so they are 6 um wide
 xi1 outp fn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xi2 outn fp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends comparator
