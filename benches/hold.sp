@@ -3,7 +3,8 @@ SCOLA hold: background offset calibration from the zero state, 400 ns hold and r
 
 .param vos_inject=0
 .param tbit=15.38n
-.param raw_span=0.08 res_span=0.004 gain_input=0.01 gain_low=0 gain_high=0.0085
+.param res_span=0.004 gain_input=0.01 gain_low=0 gain_high=0.0085
+.param search_first=0.012 search_ratio=0.7
 
 * phase lengths in bit cycles
 * The 200 updates are 80 coarse and 120 fine, one every second cycle for each
@@ -20,26 +21,48 @@ rdd avdd avdd_src 1
 vrf vref_src 0 {vref}
 rrf vref vref_src 10
 
-* input: common mode, injected offset, then the ramps
+* input: common mode, injected offset, raw search, then the ramps
 * Every step of the input falls a quarter cycle before a clock edge, after both
 * comparators have been captured, so that each firing sees a settled input.
 vcm cm 0 {vcm}
 vip1 ip1 cm {vos_inject/2}
 vin1 in1 cm {-vos_inject/2}
-vip2 ip2 ip1 pwl(0 {-raw_span/4} {(t_raw-0.25)*tbit} {-raw_span/4}
-+ {(t_coarse-0.25)*tbit} {raw_span/4} {(t_coarse-0.25)*tbit+0.1n} 0
-+ {(t_residual-0.25)*tbit} 0 {(t_residual-0.25)*tbit+0.1n} {-res_span/4}
+vip2 ip2 ips pwl(0 0 {(t_residual-0.25)*tbit} 0 {(t_residual-0.25)*tbit+0.1n} {-res_span/4}
 + {(t_forced-0.25)*tbit} {res_span/4} {(t_forced-0.25)*tbit+0.1n} {gain_input/2}
 + {(t_gain-0.25)*tbit} {gain_input/2} {(t_gain-0.25)*tbit+0.1n} {gain_low/2}
 + {(t_end-0.25)*tbit} {gain_high/2})
-vin2 in2 in1 pwl(0 {raw_span/4} {(t_raw-0.25)*tbit} {raw_span/4}
-+ {(t_coarse-0.25)*tbit} {-raw_span/4} {(t_coarse-0.25)*tbit+0.1n} 0
-+ {(t_residual-0.25)*tbit} 0 {(t_residual-0.25)*tbit+0.1n} {res_span/4}
+vin2 in2 ins pwl(0 0 {(t_residual-0.25)*tbit} 0 {(t_residual-0.25)*tbit+0.1n} {res_span/4}
 + {(t_forced-0.25)*tbit} {-res_span/4} {(t_forced-0.25)*tbit+0.1n} {-gain_input/2}
 + {(t_gain-0.25)*tbit} {-gain_input/2} {(t_gain-0.25)*tbit+0.1n} {-gain_low/2}
 + {(t_end-0.25)*tbit} {-gain_high/2})
+bip ips ip1 v=0.5*v(search)
+bin ins in1 v=-0.5*v(search)
+
 rip top_p ip2 50
 rin top_n in2 50
+
+* raw search, one successive approximation for each comparator
+* A high decision moves that comparator's own search value down by the step and a low
+* one moves it up. Each step is search_ratio times the last, so an early wrong decision
+* can still be corrected. The 20 firings reach +-39.95 mV and end on a 0.02 mV step.
+* Each update is made late in its firing cycle, while the decision is still latched
+* and the input already carries the other comparator's value.
+vua update_a 0 pulse(0 1 {(t_raw+0.8)*tbit} 0.1n 0.1n {0.15*tbit-0.1n} {2*tbit} {n_raw/2-1})
+vub update_b 0 pulse(0 1 {(t_raw+1.8)*tbit} 0.1n 0.1n {0.15*tbit-0.1n} {2*tbit} {n_raw/2-1})
+bsa 0 search_a i={1e-12/(0.15*tbit)}*v(update_a)*(v(cmp_a) > {vdd/2} ? -1 : 1)
++ *{search_first}*pow({search_ratio}, floor((time-{t_raw*tbit})/({2*tbit})))
+bsb 0 search_b i={1e-12/(0.15*tbit)}*v(update_b)*(v(cmp_b) > {vdd/2} ? -1 : 1)
++ *{search_first}*pow({search_ratio}, floor((time-{t_raw*tbit})/({2*tbit})))
+csa search_a 0 1p
+csb search_b 0 1p
+rsa search_a 0 1e12
+rsb search_b 0 1e12
+
+* select A's search value from a quarter cycle before each of its firings and
+* B's before each of B's, until the raw phase ends
+vsel select_a 0 pulse(1 0 {0.75*tbit} 0.1n 0.1n {tbit-0.1n} {2*tbit} {t_coarse/2})
+vrw raw_window 0 pwl(0 1 {(t_coarse-0.25)*tbit} 1 {(t_coarse-0.25)*tbit+0.1n} 0)
+bsearch search 0 v=v(raw_window)*(v(select_a)*v(search_a)+(1-v(select_a))*v(search_b))
 
 * comparator clocks, A on even cycles and B on odd ones
 vca clk_a_src 0 pulse(0 {vdd} 0 0.1n 0.1n {tbit-0.1n} {2*tbit})
@@ -68,7 +91,7 @@ vrs rst_n_src 0 pwl(0 0 {t_raw*tbit} 0 {t_raw*tbit+0.1n} {vdd})
 rrs rst_n rst_n_src 50
 
 * phase marker
-* 0 reset, 1 raw ramp, 2 coarse updates, 3 fine updates, 4 hold,
+* 0 reset, 1 raw search, 2 coarse updates, 3 fine updates, 4 hold,
 * 5 residual ramp, 6 forced coarse updates, 7 gain ramp
 vph phase 0 pwl(0 0 {t_raw*tbit} 0 {t_raw*tbit+1p} 1 {t_coarse*tbit} 1 {t_coarse*tbit+1p} 2
 + {t_fine*tbit} 2 {t_fine*tbit+1p} 3 {t_hold*tbit} 3 {t_hold*tbit+1p} 4

@@ -11,7 +11,7 @@ from scola.waveforms import read_wrdata
 NAMES = ["phase", "ramp", "clk_a", "clk_b", "cmp_a", "cmp_b", "cal_a", "cal_b"]
 
 RESET, RAW, COARSE, FINE, HOLD, RESIDUAL, FORCED, GAIN = range(8)
-REQUIRED = {RAW: "raw ramp", FINE: "fine updates", HOLD: "hold", RESIDUAL: "residual ramp",
+REQUIRED = {RAW: "raw search", FINE: "fine updates", HOLD: "hold", RESIDUAL: "residual ramp",
             FORCED: "forced coarse updates", GAIN: "gain ramp"}
 MIN_RAMP_FIRINGS = 10
 
@@ -69,22 +69,37 @@ def firings(time, vectors, side):
 
 
 def flip_point(ramp, decision):
-    """Input at which the decisions of a ramp change from low to high.
+    """Input at which the decisions of a ramp or a search change from low to high.
 
     The count of low decisions places the threshold, so that a decision that dithers
-    near the flip still gives one point between two ramp values.
+    near the flip still gives one point between two input values.
     """
     if len(ramp) < MIN_RAMP_FIRINGS:
         raise ValueError(f"a ramp needs at least {MIN_RAMP_FIRINGS} firings, found {len(ramp)}")
+    if not np.all(np.isfinite(ramp)):
+        raise ValueError("the input is not finite at every firing")
     order = np.argsort(ramp)
     ramp = np.asarray(ramp)[order]
     decision = np.asarray(decision, dtype=bool)[order]
     low = int(np.count_nonzero(~decision))
     if low == 0 or low == len(decision):
-        raise ValueError(f"the ramp from {ramp[0] * 1e3:.3f} to {ramp[-1] * 1e3:.3f} mV has no flip")
+        raise ValueError(f"the input from {ramp[0] * 1e3:.3f} to {ramp[-1] * 1e3:.3f} mV has no flip")
     if np.mean(ramp[decision]) <= np.mean(ramp[~decision]):
         raise ValueError("the decisions fall as the input rises")
     return 0.5 * (ramp[low - 1] + ramp[low])
+
+
+def bracket(ramp, decision):
+    """Width of the bracket between the largest input that decided low and the smallest that decided high.
+
+    Decisions that dither near the flip make the two overlap, and the width of the overlap
+    is returned instead.
+    """
+    ramp = np.asarray(ramp)
+    decision = np.asarray(decision, dtype=bool)
+    if np.all(decision) or not np.any(decision):
+        raise ValueError("the decisions never change, so there is no bracket")
+    return abs(float(np.min(ramp[decision]) - np.max(ramp[~decision])))
 
 
 def analyse(rows, side):
@@ -98,6 +113,7 @@ def analyse(rows, side):
         return rows["phase"] == phase
 
     raw = flip_point(rows["ramp"][select(RAW)], rows["decision"][select(RAW)])
+    raw_resolution = bracket(rows["ramp"][select(RAW)], rows["decision"][select(RAW)])
     residual = flip_point(rows["ramp"][select(RESIDUAL)], rows["decision"][select(RESIDUAL)])
     shifted = flip_point(rows["ramp"][select(GAIN)], rows["decision"][select(GAIN)])
 
@@ -131,6 +147,7 @@ def analyse(rows, side):
 
     return {
         "raw": raw,
+        "raw_resolution": raw_resolution,
         "residual": residual,
         "gain": gain,
         "coarse_step": coarse_step,
@@ -151,6 +168,7 @@ def report(results):
     print(f"raw_offset_mv = {max(abs(a['raw']), abs(b['raw'])) * 1e3:.4f}")
     print(f"raw_signed_a_mv = {a['raw'] * 1e3:.4f}")
     print(f"raw_signed_b_mv = {b['raw'] * 1e3:.4f}")
+    print(f"raw_resolution_mv = {max(a['raw_resolution'], b['raw_resolution']) * 1e3:.4f}")
     print(f"droop_mv = {max(abs(a['droop']), abs(b['droop'])) * 1e3:.6f}")
     for side in (a, b):
         print(f"fine_step_mv = {side['fine_step'] * 1e3:.4f}")
@@ -172,7 +190,8 @@ def main(argv=None):
             rows = firings(time, vectors, side)
             results[side] = analyse(rows, side)
             r = results[side]
-            print(f"offset: comparator {side.upper()} raw {r['raw'] * 1e3:.3f} mV, residual "
+            print(f"offset: comparator {side.upper()} raw {r['raw'] * 1e3:.4f} mV "
+                  f"(bracket {r['raw_resolution'] * 1e3:.4f} mV), residual "
                   f"{r['residual'] * 1e3:.4f} mV, gain {r['gain']:.4f}, {r['forced']} forced updates, "
                   f"hold {r['hold_time'] * 1e9:.1f} ns, droop {r['droop'] * 1e3:.5f} mV")
     except (OSError, ValueError) as error:

@@ -65,3 +65,13 @@ def test_deck_reads_the_plates_and_keeps_the_source_ramp():
     assert hold_network.PLATES in hold and hold_network.RAMP not in hold
     plates = next(line for line in text.splitlines() if line.startswith("wrdata plates.txt"))
     assert hold_network.RAMP in plates and hold_network.PLATES in plates
+
+
+def test_behavioural_sources_stay_ahead_of_the_source_resistors():
+    print("checking the terminals of the raw search's behavioural sources in both decks")
+    stimulus = {"0", "ip1", "ips", "in1", "ins", "search", "search_a", "search_b"}
+    for text in (hold_network.HOLD.read_text(), hold_network.deck(VDD)):
+        sources = [line.split() for line in text.splitlines() if line[:1].lower() == "b"]
+        assert len(sources) == 5
+        for fields in sources:
+            assert {fields[1], fields[2]} <= stimulus

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scola.offset import analyse, deck_phases, firings, flip_point, main
+from scola.offset import analyse, bracket, deck_phases, firings, flip_point, main
 
 TBIT = 15.38e-9
 POINTS = 8          # samples a bit cycle
@@ -35,9 +35,11 @@ def deck_pulses(source):
 class Comparator:
     """A comparator whose threshold is offset + gain * calibration difference."""
 
-    def __init__(self, offset, gain, cal, frozen=False, step_scale=1.0):
+    def __init__(self, offset, gain, cal, frozen=False, step_scale=1.0, search_ratio=0.7):
         self.offset, self.gain, self.cal, self.frozen = offset, gain, cal, frozen
         self.step_scale = step_scale
+        self.search_ratio = search_ratio
+        self.search, self.search_step = 0.0, 0.012
 
     def threshold(self):
         return self.offset + self.gain * self.cal
@@ -46,8 +48,10 @@ class Comparator:
 def synthetic_run(a, b, drift=0.0, flip_sign=False):
     """wrdata columns of a hold run: the phases of the bench, each comparator firing every other cycle.
 
-    The phase lengths are the deck's own. In the update phases the calibration moves each
-    comparator's threshold towards zero; in the forced phase it moves it up by a fixed step.
+    The phase lengths are the deck's own. In the raw phase each comparator's decisions
+    drive its own search of the input, which starts at zero with a 12 mV step. In the
+    update phases the calibration moves each comparator's threshold towards zero, and in
+    the forced phase it moves it up by a fixed step.
     """
     parameters = deck_parameters()
     lengths = [int(parameters[name]) for name in PHASES]
@@ -65,18 +69,22 @@ def synthetic_run(a, b, drift=0.0, flip_sign=False):
         span = slice(cycle * POINTS, (cycle + 1) * POINTS)
         phase[span] = index
         into = (cycle - starts[index]) / lengths[index]
+        side = "a" if cycle % 2 == 0 else "b"
+        comp = comparators[side]
         if index == 1:
-            ramp[span] = -0.02 + 0.04 * into
+            # step the search a quarter cycle before the edge, as the deck does
+            ramp[cycle * POINTS - POINTS // 4:(cycle + 1) * POINTS - POINTS // 4] = comp.search
         elif index == 5:
             ramp[span] = -0.002 + 0.004 * into
         elif index == 7:
             ramp[span] = -0.0005 + 0.01 * into
-        side = "a" if cycle % 2 == 0 else "b"
-        comp = comparators[side]
         clocks[side][span] = VDD
         decision = ramp[cycle * POINTS] > comp.threshold()
         if flip_sign:
             decision = not decision
+        if index == 1:
+            comp.search += -comp.search_step if decision else comp.search_step
+            comp.search_step *= comp.search_ratio
         # the decision appears a little after the edge and holds for two cycles
         start = cycle * POINTS + 1
         outs[side][start:start + 2 * POINTS] = VDD if decision else 0.0
@@ -90,6 +98,7 @@ def synthetic_run(a, b, drift=0.0, flip_sign=False):
             comp.cal += drift * 2 / (26 * comp.gain)
         for key in ("a", "b"):
             cals[key][cycle * POINTS + POINTS // 2:] = comparators[key].cal
+
     return time, [phase, ramp, clocks["a"], clocks["b"], outs["a"], outs["b"], cals["a"], cals["b"]]
 
 
@@ -126,21 +135,110 @@ def test_flip_point_refuses_a_ramp_with_no_flip():
         flip_point(ramp, ramp > 5e-3)
 
 
+def test_bracket_of_a_search_is_read():
+    print("reading a ten-firing search that closes on 5.3 mV")
+    search = np.array([0, 8, 4, 6, 5, 5.5, 5.25, 5.375, 5.3125, 5.28125]) * 1e-3
+    decision = search > 5.3e-3
+    assert flip_point(search, decision) == pytest.approx(5.296875e-3, abs=1e-9)
+    assert bracket(search, decision) == pytest.approx(0.03125e-3, rel=1e-6)
+
+
+def test_bracket_of_dithering_decisions_is_their_overlap():
+    print("reading a search whose decisions dither across 3 mV")
+    search = np.array([-4, -3, -2, -1, 0, 1, 2, 3, 4, 5]) * 1e-3
+    decision = np.array([0, 0, 0, 1, 0, 1, 0, 1, 1, 1], dtype=bool)
+    assert bracket(search, decision) == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_bracket_refuses_a_search_with_no_flip():
+    print("checking that a search with every decision low has no bracket")
+    search = np.linspace(0, 39e-3, 20)
+    with pytest.raises(ValueError):
+        bracket(search, np.zeros(20, dtype=bool))
+
+
+def test_flip_point_refuses_an_input_that_is_not_finite():
+    print("checking that a search with a missing input point fails")
+    search = np.linspace(-10e-3, 10e-3, 20)
+    decision = search > 1e-3
+    search[7] = np.nan
+    with pytest.raises(ValueError):
+        flip_point(search, decision)
+
+
 @pytest.mark.parametrize("first, second", [(6e-3, -3e-3), (-3e-3, 6e-3)])
 def test_raw_offset_is_the_larger_of_both_orders(tmp_path, capsys, first, second):
+    print(f"searching raw offsets of {first * 1e3:+.1f} and {second * 1e3:+.1f} mV")
     time, vectors = synthetic_run(Comparator(first, -0.2, 0.0), Comparator(second, -0.2, 0.0))
     write_run(tmp_path / "hold.txt", time, vectors)
     assert main([str(tmp_path / "hold.txt")]) == 0
     values = figures(capsys.readouterr().out)
-    # the 40 mV raw ramp is read to one step of a comparator's firings
-    step_mv = 40 / (deck_parameters()["n_raw"] / 2)
-    assert values["raw_offset_mv"][0] == pytest.approx(6.0, abs=step_mv)
-    assert values["raw_signed_a_mv"] == [pytest.approx(first * 1e3, abs=step_mv)]
-    assert values["raw_signed_b_mv"] == [pytest.approx(second * 1e3, abs=step_mv)]
+    # the search of 20 firings at a ratio of 0.7 ends on a 0.02 mV step
+    assert values["raw_offset_mv"][0] == pytest.approx(6.0, abs=0.05)
+    assert values["raw_signed_a_mv"] == [pytest.approx(first * 1e3, abs=0.05)]
+    assert values["raw_signed_b_mv"] == [pytest.approx(second * 1e3, abs=0.05)]
+    assert 0 < values["raw_resolution_mv"][0] < 0.1
     # the calibration brings each within a fine step of zero
     for residual in values["residual_offset_mv"]:
         assert residual < 0.2
     assert len(values["residual_offset_mv"]) == 2
+
+
+@pytest.mark.parametrize("offset", [-30e-3, -17.3e-3, 0.2e-3, 11.7e-3, 30e-3])
+def test_raw_search_recovers_a_known_offset(offset):
+    print(f"searching a raw offset of {offset * 1e3:+.2f} mV")
+    time, vectors = synthetic_run(Comparator(offset, -0.2, 0.0), Comparator(-offset, -0.2, 0.0))
+    names = ["phase", "ramp", "clk_a", "clk_b", "cmp_a", "cmp_b", "cal_a", "cal_b"]
+    for side, expected in (("a", offset), ("b", -offset)):
+        result = analyse(firings(time, dict(zip(names, vectors)), side), side)
+        assert result["raw"] == pytest.approx(expected, abs=0.05e-3)
+        assert abs(result["raw"] - expected) <= 0.5 * result["raw_resolution"] + 1e-12
+        assert result["raw_resolution"] < 0.1e-3
+
+
+@pytest.mark.parametrize("ratio_a, ratio_b", [(0.7, 0.8), (0.8, 0.7)])
+def test_raw_resolution_is_the_wider_bracket_of_both_orders(tmp_path, capsys, ratio_a, ratio_b):
+    print(f"searching with ratios {ratio_a} for A and {ratio_b} for B")
+    a = Comparator(4.1e-3, -0.2, 0.0, search_ratio=ratio_a)
+    b = Comparator(-2.3e-3, -0.2, 0.0, search_ratio=ratio_b)
+    time, vectors = synthetic_run(a, b)
+    write_run(tmp_path / "hold.txt", time, vectors)
+    assert main([str(tmp_path / "hold.txt")]) == 0
+    values = figures(capsys.readouterr().out)
+    names = ["phase", "ramp", "clk_a", "clk_b", "cmp_a", "cmp_b", "cal_a", "cal_b"]
+    widths = {side: analyse(firings(time, dict(zip(names, vectors)), side), side)["raw_resolution"]
+              for side in ("a", "b")}
+    # the 0.8 search ends on a step about ten times the 0.7 one's
+    coarse, fine = ("a", "b") if ratio_a > ratio_b else ("b", "a")
+    assert widths[coarse] > 3 * widths[fine]
+    assert values["raw_resolution_mv"] == [pytest.approx(widths[coarse] * 1e3, abs=1e-4)]
+
+
+def test_raw_search_beyond_its_range_fails(tmp_path, capsys):
+    print("searching a raw offset of +45 mV, beyond the search's reach")
+    time, vectors = synthetic_run(Comparator(45e-3, -0.2, 0.0), Comparator(-1e-3, -0.2, 0.0))
+    write_run(tmp_path / "hold.txt", time, vectors)
+    assert main([str(tmp_path / "hold.txt")]) == 1
+    assert "no flip" in capsys.readouterr().err
+
+
+def test_raw_search_with_a_stuck_input_fails(tmp_path):
+    print("checking a run whose raw input never leaves zero")
+    time, vectors = synthetic_run(Comparator(3e-3, -0.2, 0.0), Comparator(-1e-3, -0.2, 0.0))
+    raw = vectors[0] == 1
+    vectors[1][raw] = 0.0
+    vectors[4][raw] = np.where(np.arange(np.count_nonzero(raw)) % 16 < 8, VDD, 0.0)
+    write_run(tmp_path / "hold.txt", time, vectors)
+    assert main([str(tmp_path / "hold.txt")]) == 1
+
+
+def test_run_without_a_raw_phase_fails(tmp_path, capsys):
+    print("checking a run whose phase marker skips the raw search")
+    time, vectors = synthetic_run(Comparator(3e-3, -0.2, 0.0), Comparator(-1e-3, -0.2, 0.0))
+    vectors[0][vectors[0] == 1] = 0
+    write_run(tmp_path / "hold.txt", time, vectors)
+    assert main([str(tmp_path / "hold.txt")]) == 1
+    assert "raw search" in capsys.readouterr().err
 
 
 def test_residual_and_difference_come_from_each_side(tmp_path, capsys):

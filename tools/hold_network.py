@@ -17,7 +17,7 @@ SOURCES = ["rip top_p ip2 50", "rin top_n in2 50"]
 RAMP = "v(ip2)-v(ip1)-v(in2)+v(in1)"
 PLATES = "v(top_p)-v(ip1)-v(top_n)+v(in1)"
 EDGE = 0.1e-9
-FIGURES = ["raw", "residual", "fine_step", "coarse_step"]
+FIGURES = ["raw", "raw_resolution", "residual", "fine_step", "coarse_step"]
 
 # Both windows open 0.05 T after the capture of the firing before, and the sample
 # window closes 0.15 T (2.3 ns) ahead of the next firing, as the converter's quiet
@@ -148,13 +148,13 @@ def run(config, bench, corner, out, span):
 
 
 def lag(path, rows, corner):
-    """Print how far the held plates sit from the source ramp at the firings of each ramp."""
+    """Print how far the held plates sit from the source at the firings of the raw search and the residual ramp."""
     time, vectors = read_wrdata(path, ["clk_a", "clk_b", "source", "plates"])
     for side in ("a", "b"):
-        for phase, label in ((RAW, "raw"), (RESIDUAL, "residual")):
+        for phase, label in ((RAW, "raw search"), (RESIDUAL, "residual ramp")):
             edges = rows[side]["time"][rows[side]["phase"] == phase]
             behind = np.interp(edges, time, vectors["plates"]) - np.interp(edges, time, vectors["source"])
-            print(f"hold_network: {corner} {side.upper()} {label} ramp, plates minus source "
+            print(f"hold_network: {corner} {side.upper()} {label}, plates minus source "
                   f"{1e3 * np.mean(behind):+.4f} mV (from {1e3 * np.min(behind):+.4f} to {1e3 * np.max(behind):+.4f})")
 
 
