@@ -410,7 +410,7 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
        sigma would fail with every row met. The last recorded raw offsets, 6.4 to 6.8 mV rms on
        the schematic (Design failures, Top-plate parasitic over its budget), leave little margin.
      - Rows ``raw_offset_sigma_a`` and ``raw_offset_sigma_b`` now hold the sigma to 7 mV. The
-       raw ramp's 4 mV resolution is unchanged.
+       raw ramp's 4 mV resolution was left as it was, and R5-2 below resolves it.
    * - R4-11
      - The README said that the second pair is four times smaller than the main pair, which is
        now corrected. It still says that the converter benches simulate the core's schematic
@@ -462,6 +462,21 @@ the landed benches with other inputs. It found three faults.
        conversion at 0 or 1023 of either sign on either comparator, including a run of them
        across the end of the coarse window, and that each comparator still takes exactly 80
        coarse updates.
+   * - R5-2
+     - The hold bench's raw ramp spanned 80 mV in 20 decisions of each comparator, so
+       offset_before_cal, raw_offset_sigma_a and raw_offset_sigma_b read on a 4 mV grid. Sample 1
+       read the same raw offsets, -5.4934 and +0.5066 mV, at tt and at ss_cold.
+     - wrong figures (reported)
+     - In the same 40 cycles, each comparator's decisions drive a successive-approximation
+       search of the bench's input, ahead of its 50 ohm sources. The search starts at 0 mV with
+       a 12 mV step that shrinks by 0.7 a firing, so that an early wrong decision can still be
+       corrected. Its 20 decisions reach +-39.95 mV and end on a 0.02 mV step. The reader gives
+       each raw offset with the bracket between the largest input that decided low and the
+       smallest that decided high. On the hold bench at tt, sample 1 now reads -3.439 and
+       +2.238 mV, each within a bracket of 0.013 mV, and the residuals, steps, droop and reach
+       moved by at most 0.004 mV (2026-12-24 15:20 UTC, commit bcbf8bd).
+     - Row ``raw_resolution``: the wider bracket of A and B, at most 1 mV, at every corner with
+       10 mismatch samples.
    * - R5-3
      - The README's one-bench command failed on a fresh clone, because nothing had drawn the
        core's layout. ``make check`` ran four benches at a time on any machine, about 50 minutes
@@ -470,7 +485,9 @@ the landed benches with other inputs. It found three faults.
      - ``make bench BENCH=hold CORNER=tt`` builds the controller and the layout and runs one bench
        at one corner. ``make check`` runs one bench a core. The comparator netlist's comments
        now give the measured raw offset sigma.
-     - ``make bench`` on a fresh clone, and the wall time of the CI run in the README.
+     - ``make bench BENCH=short CORNER=tt`` on a fresh clone of commit b1a59c4 built the
+       controller and the layout and ran the bench, exit 0 (2026-12-24, about 15:25 UTC). The
+       README gives the wall time of the CI run.
 
 Review of the over-range change
 -------------------------------

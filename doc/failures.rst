@@ -287,3 +287,10 @@ Over-range input biases the calibration
    +-1.17 V, so an input inside the 2.4 Vpp full scale already saturates. The controller now
    moves no pump after a conversion at code 0 or 1023, and the converter bench counts the pump
    pulses that follow one (row ``saturated_updates``).
+
+Raw search that never shrank its step
+   The first form of the hold bench's raw search kept its 12 mV step at every firing and read each
+   raw offset to only 11.9 mV (hold at tt). In a B-source expression, ngspice 45 inserts the text
+   of a brace expression and not its value, so ``time/{2*tbit}`` was evaluated as
+   ``time/2*tbit`` and the exponent of the step stayed at zero. The divisor is now in parentheses,
+   ``({2*tbit})``, and the bench at tt reads each raw offset to a bracket of 0.012 mV.
