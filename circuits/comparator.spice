@@ -13,9 +13,9 @@ xtailc tailc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.121
 * the top-plate parasitic, which must stay within 100 fF a side (top_load bench:
 * 95.5 fF at tt, 98.5 fF at ss_hot with the wire estimates). The cost is
 * offset: the raw offset sigma over the hold bench's 10 samples on the
-* extracted core is 4.7 to 6.8 mV by corner (CI run of 2026-12-24 06:50 UTC,
-* read on the 4 mV grid of the raw ramp of that time), above the plan's 5 mV
-* and within the 7 mV that the calibration's reach is sized for.
+* extracted core is 4.98 to 5.11 mV (A) and 6.06 to 6.46 mV (B) by corner (CI
+* run of 2026-12-24 15:34 UTC, each offset read to 0.1 mV), above the plan's
+* 5 mV and within the 7 mV that the calibration's reach is sized for.
 xm1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -476,7 +476,9 @@ the landed benches with other inputs. It found three faults.
        +2.238 mV, each within a bracket of 0.013 mV, and the residuals, steps, droop and reach
        moved by at most 0.004 mV (2026-12-24 15:20 UTC, commit bcbf8bd).
      - Row ``raw_resolution``: the wider bracket of A and B, at most 1 mV, at every corner with
-       10 mismatch samples.
+       10 mismatch samples. In the CI run of 2026-12-24 15:34 UTC (commit 5f81fe8) the brackets
+       were 0.008 to 0.097 mV, and the raw offset sigma was 4.98 to 5.11 mV for A and 6.06 to
+       6.46 mV for B over the five corners.
    * - R5-3
      - The README's one-bench command failed on a fresh clone, because nothing had drawn the
        core's layout. ``make check`` ran four benches at a time on any machine, about 50 minutes

@@ -108,67 +108,88 @@ that includes the core simulates its extracted layout.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a
-fresh clone of commit 8b89093, started on 2026-12-24 at 06:50 UTC. The converter's benches
+fresh clone of commit 5f81fe8, started on 2026-12-24 at 15:34 UTC. The converter's benches
 simulate the extracted comparator core and the schematics of the other blocks. The run's table
 is left in `build/signoff/scola/spec/table.md`, and `make check` prints it. Its verdict was
 SIGNOFF OPEN, with only the items of `signoff/pending` failing.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| convert_tt, code error of eight DC levels | at most 2 LSB | 0.464 LSB | tt | extracted core, other blocks schematic |
-| convert, the same at every corner | at most 2 LSB | 0.631 LSB | ff_cold | extracted core, other blocks schematic |
-| gain_error (reported) | none | 1.554 to 2.406 % | every corner | extracted core, other blocks schematic |
-| residual_offset, 10 samples | at most 0.5 mV | 0.188 mV | tt, sample 2 | extracted core |
+| convert_tt, code error of eight DC levels | at most 2 LSB | 0.679 LSB | tt | extracted core, other blocks schematic |
+| convert, the same at every corner | at most 2 LSB | 0.679 LSB | tt | extracted core, other blocks schematic |
+| gain_error (reported) | none | 1.554 to 2.388 % | every corner | extracted core, other blocks schematic |
+| saturated_updates, pump pulses after code 0 or 1023 | at most 0 | 0 | every corner | extracted core, other blocks schematic |
+| residual_offset, 10 samples | at most 0.5 mV | 0.271 mV | ss_hot, sample 10 | extracted core |
 | offset_difference, 10 samples | at most 0.7 mV | 0.250 mV | tt, sample 3 | extracted core |
 | offset_difference_stretch | at most 0.4 mV | 0.250 mV (stretch) | tt, sample 3 | extracted core |
-| offset_before_cal (reported) | none | 1.49 to 12.51 mV | every corner | extracted core |
-| raw_offset_sigma_a and _b, 10 samples | at most 7 mV | 5.90 mV (A) and 6.80 mV (B) | ss_cold | extracted core |
+| offset_before_cal (reported) | none | 1.72 to 12.06 mV | every corner | extracted core |
+| raw_offset_sigma_a and _b, 10 samples | at most 7 mV | 5.11 mV (A) and 6.46 mV (B) | ss_cold | extracted core |
+| raw_resolution, bracket of each raw offset | at most 1 mV | 0.097 mV | ff_cold, sample 10 | extracted core |
 | cal_inject_pos and cal_inject_neg, +-22 mV | at most 0.5 mV | 0.146 and 0.146 mV | ss_hot and ss_cold | extracted core |
 | cal_droop | at most 0.025 mV | 0.0001 mV | ff_hot, sample 9 | extracted core |
 | cal_reach, estimated from the steps | at least 35 mV | 53.5 mV | ss_hot, sample 5 | extracted core |
 | comparator_noise, from .noise | at most 0.6 mV | 0.293 mV | ss_hot | extracted core |
 | decision_time, 0.5 LSB input | at most 4 ns | 3.80 ns | ss_cold | extracted core (cmp_core.toml) |
-| top_parasitic, the heavier plate | at most 100 fF | 99.12 fF (top_p; top_n 98.55 fF) | ss_hot | extracted core, other blocks schematic |
+| top_parasitic, the heavier plate | at most 100 fF | 99.12 fF (top_p) | ss_hot | extracted core, other blocks schematic |
 | sampler_sfdr | at least 68 dB | 91.89 dB | ff_hot | schematic, real DAC drivers |
 | sampler_stress | at most 1.95 V | 1.929 V | ff_cold | schematic, real DAC drivers |
 | switch_ron | at most 100 ohm | 80.1 ohm | ss_hot | schematic |
 | dac_settle | at most 4 ns | 3.60 ns | ss_cold | schematic |
 | short_ron | at most 900 ohm | 500 ohm | ss_cold | schematic |
-| short_residue | at most 0.05 mV | 0.023 mV | ss_cold | extracted core, other blocks schematic |
-| short_kick | at most 0.2 mV | 0.191 mV | ss_cold | extracted core, other blocks schematic |
+| short_residue, firings that reach a pump | at most 0.05 mV | 0.023 mV | ss_cold | extracted core, other blocks schematic |
+| short_kick, firings that reach a pump | at most 0.2 mV | 0.191 mV | ss_cold | extracted core, other blocks schematic |
 | loop_updates and loop_progress | 0 and at most 50 % | 0 and 39.9 % | ss_cold | extracted core, other blocks schematic |
-| power | at most 600 uW | 226.5 uW | tt | transistors, synthesised controller as kit cells |
+| power | at most 600 uW | 226.7 uW | tt | transistors, synthesised controller as kit cells |
 | logic_bench and logic_reset | 0 and 0 | 0 and 0 | | Verilator and Icarus |
 | sndr, model_agreement | | not measured | | the model is not built |
 | logic_setup_slack, logic_hold_slack, logic_routing | | not measured | | the controller is not routed |
 
+The raw offsets are found by a successive-approximation search of the hold bench's input, driven
+by each comparator's own decisions. Each is read to its bracket, the gap between the largest input
+that decided low and the smallest that decided high, 0.008 to 0.097 mV in the run above. The
+residual offset is still read on the residual ramp's grid of 0.042 mV. Its worst value was
+0.188 mV (tt, sample 2) in the CI run before the raw search, and is 0.271 mV (ss_hot, sample 10)
+now. The search changes only the input of the 40 cycles before the updates, but a sign-sign loop
+ends within one fine step of its balance on either side, so a small change before the updates can
+move a residual by up to a step. That is the likely cause, which was not traced further.
+
 The calibration reaches five times the 7 mV raw offset sigma at every corner: `make reach` (hold
 with +-35 mV injected, 2026-12-24 07:48 to 08:01 UTC, the design of commit 8b89093) cancelled
-every case to residuals of 0.021 to 0.188 mV. The fine step of the pump, 0.102 to 0.182 mV at the input with +-22 mV injected in the CI run above,
-stays in the open items until the model shows its effect.
+every case to residuals of 0.021 to 0.188 mV. The fine step of the pump, 0.102 to 0.182 mV at the
+input with +-22 mV injected in the CI run above, stays in the open items until the model shows its
+effect.
 
 ### CPU time
 
-Each `signoff run` is timed by `make check` and runs four benches at a time. In the CI run on a
-fresh clone of commit 066727d, started on 2026-12-24 at 08:02 UTC, which read the same figures as
-the run above, `signoff/cmp_core.toml` used 50 s of user CPU, and `signoff/scola.toml` 10760 s of
-user and 61 s of system CPU (2865 s wall on eight cores), 180 minutes in all against the 170
-minutes that a 2-core CI machine allows. The run of 06:50 UTC, on a busier machine, used 197
-minutes. The open items hold the excess. The runs of each bench in the 08:02 UTC run, summed from
-their run folders' file times:
+Each `signoff run` is timed by `make check` and runs as many benches at a time as the machine has
+cores. In the CI run above, on eight cores, `signoff/cmp_core.toml` used 76 s of user CPU, and
+`signoff/scola.toml` 13055 s of user and 73 s of system CPU (1966 s wall), 218.9 minutes of user
+CPU in all against the 170 minutes that a 2-core CI machine allows. The open items hold the
+excess. The runs of each bench, summed from their run folders' file times:
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| hold | 60 | 7749 |
-| convert | 5 | 1102 |
-| sampler | 5 | 754 |
-| loop | 2 | 644 |
-| sampler_stress | 5 | 258 |
-| power | 1 | 151 |
-| driver_settle, switch_ron, logic, short, top_load, noise, cdac_units | 25 | 142 |
-| core_decision (cmp_core.toml) | 5 | 44 |
+| hold | 60 | 9109 |
+| convert | 5 | 1649 |
+| sampler | 5 | 860 |
+| loop | 2 | 858 |
+| sampler_stress | 5 | 327 |
+| power | 1 | 174 |
+| switch_ron, driver_settle, short, top_load, logic, noise, cdac_units | 25 | 168 |
+| core_decision (cmp_core.toml) | 5 | 61 |
 
-The hold runs take about 130 s each. Their 400 update cycles hold four fifths of the solver's
+The best figure, 180.2 minutes, came from an earlier session's CI run at four runs at a time
+(commit 066727d). The two do not compare, because the same benches run slower on this session's
+machine, even one at a time. The loop bench at tt used 404 s of user CPU alone here (2026-12-24
+16:17 UTC), against
+437 s in the CI run above and about 322 s a run in the run of commit 066727d. Eight runs at a
+time cost each run about 8 % (loop) to 20 % (convert) more CPU than one run alone here. The
+changes since commit 3ca6d01 were timed on this machine bench by bench. The convert bench at tt
+used 262.5 s alone at commit 3ca6d01 and 289.7 s at commit 5f81fe8 (16:12 and 16:23 UTC), 27 s more for
+the second warm-up conversion, about 136 s over the five corners or 1 % of the run. The raw search
+left the hold runs' time as it was (three pairs of runs at tt and ss_cold, -6 % to +1 %).
+
+The hold runs take about 150 s each here. Their 400 update cycles hold four fifths of the solver's
 points, because every pump pulse needs about 40 steps of its own (Design failures, Hold on the
 extracted core over the CI time budget).
 
