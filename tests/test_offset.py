@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scola.offset import analyse, bracket, deck_phases, firings, flip_point, main
+from scola.offset import NAMES, analyse, bracket, deck_phases, firings, flip_point, main
 
 TBIT = 15.38e-9
 POINTS = 8          # samples a bit cycle
@@ -184,13 +184,17 @@ def test_raw_offset_is_the_larger_of_both_orders(tmp_path, capsys, first, second
     assert len(values["residual_offset_mv"]) == 2
 
 
+def analysed(time, vectors, side):
+    """Figures of one comparator from synthetic wrdata columns."""
+    return analyse(firings(time, dict(zip(NAMES, vectors)), side), side)
+
+
 @pytest.mark.parametrize("offset", [-30e-3, -17.3e-3, 0.2e-3, 11.7e-3, 30e-3])
 def test_raw_search_recovers_a_known_offset(offset):
     print(f"searching a raw offset of {offset * 1e3:+.2f} mV")
     time, vectors = synthetic_run(Comparator(offset, -0.2, 0.0), Comparator(-offset, -0.2, 0.0))
-    names = ["phase", "ramp", "clk_a", "clk_b", "cmp_a", "cmp_b", "cal_a", "cal_b"]
     for side, expected in (("a", offset), ("b", -offset)):
-        result = analyse(firings(time, dict(zip(names, vectors)), side), side)
+        result = analysed(time, vectors, side)
         assert result["raw"] == pytest.approx(expected, abs=0.05e-3)
         assert abs(result["raw"] - expected) <= 0.5 * result["raw_resolution"] + 1e-12
         assert result["raw_resolution"] < 0.1e-3
@@ -205,9 +209,7 @@ def test_raw_resolution_is_the_wider_bracket_of_both_orders(tmp_path, capsys, ra
     write_run(tmp_path / "hold.txt", time, vectors)
     assert main([str(tmp_path / "hold.txt")]) == 0
     values = figures(capsys.readouterr().out)
-    names = ["phase", "ramp", "clk_a", "clk_b", "cmp_a", "cmp_b", "cal_a", "cal_b"]
-    widths = {side: analyse(firings(time, dict(zip(names, vectors)), side), side)["raw_resolution"]
-              for side in ("a", "b")}
+    widths = {side: analysed(time, vectors, side)["raw_resolution"] for side in ("a", "b")}
     # the 0.8 search ends on a step about ten times the 0.7 one's
     coarse, fine = ("a", "b") if ratio_a > ratio_b else ("b", "a")
     assert widths[coarse] > 3 * widths[fine]
@@ -269,8 +271,7 @@ def test_difference_of_a_same_sign_pair_is_their_distance(tmp_path, capsys):
 
 def test_forced_updates_are_counted_and_the_coarse_step_read(tmp_path):
     time, vectors = synthetic_run(Comparator(1e-3, -0.2, 0.0), Comparator(-1e-3, -0.2, 0.0))
-    names = ["phase", "ramp", "clk_a", "clk_b", "cmp_a", "cmp_b", "cal_a", "cal_b"]
-    result = analyse(firings(time, dict(zip(names, vectors)), "b"), "b")
+    result = analysed(time, vectors, "b")
     assert result["forced"] == deck_parameters()["n_forced"] // 2
     assert result["coarse_step"] == pytest.approx(0.4e-3, rel=0.1)
 
@@ -320,9 +321,7 @@ def test_droop_over_the_hold_is_read(tmp_path, capsys):
 
 def test_gain_has_the_sign_of_the_calibration_pair():
     time, vectors = synthetic_run(Comparator(1e-3, -0.2, 0.0), Comparator(-1e-3, -0.2, 0.0))
-    names = ["phase", "ramp", "clk_a", "clk_b", "cmp_a", "cmp_b", "cal_a", "cal_b"]
-    rows = firings(time, dict(zip(names, vectors)), "a")
-    result = analyse(rows, "a")
+    result = analysed(time, vectors, "a")
     assert result["gain"] == pytest.approx(-0.2, rel=0.2)
 
 
