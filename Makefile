@@ -62,6 +62,20 @@ switching-stress: setup layout
 	$(SIGNOFF) sim benches/switching.toml switching_stress --corner ff_cold --samples 0 -j 1 \
 		--out build/switching_stress
 
+# Datasheet plots, each from a run of its own
+# A row that the run misses does not stop the plots; a run that writes no file does.
+PLOT_CORNER ?= ss_hot
+PLOT_DIR := build/plots
+.PHONY: plots
+plots: setup all layout
+	@rm -rf $(PLOT_DIR)/hold $(PLOT_DIR)/model
+	-$(SIGNOFF) sim $(CONFIG) hold --corner tt --samples 0 --at vos_inject=0.022 -j 1 --out $(PLOT_DIR)/hold
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(PLOT_CORNER) --samples 0 -j 1 --out $(PLOT_DIR)/model
+	PYTHONPATH=. $(PYTHON) tools/plots.py --hold $(PLOT_DIR)/hold/spec/hold/tt_vos_inject_0.022/hold.txt \
+		--hold-label "extracted core, tt, +22 mV injected" \
+		--model $(PLOT_DIR)/model/spec/model/$(PLOT_CORNER)/model.json --model-label $(PLOT_CORNER) --out doc
+	$(MAKE) --no-print-directory layout-png
+
 # Comparator core layout and its picture
 layout:
 	$(PYTHON) tools/draw_cmp_core.py --out build/layout/cmp_core.gds

@@ -16,6 +16,7 @@ CELLS := $(RTL_BUILD)/sar_logic_cells.spice
 SYNTH := $(RTL_BUILD)/sar_logic_synth.v
 TEST_DIR := $(RTL_BUILD)/logic_test
 RESET_DIR := $(RTL_BUILD)/logic_reset
+VECTORS := $(RTL_BUILD)/model_vectors.hex
 
 GATE_PORTS := clk rst_n cmp_a cmp_b sample short clk_a clk_b pump_a pump_b coarse_a coarse_b \
 	$(foreach side,dp_h dp_l dn_h dn_l,$(foreach bit,8 7 6 5 4 3 2 1 0,$(side)$(bit))) \
@@ -60,9 +61,13 @@ $(GATES) $(CELLS) &: $(SYNTH) tools/netlist_spice.py
 		--library $(KIT_CELLS) --netlist $(GATES) --cells $(CELLS) --ports "$(GATE_PORTS)" \
 		|| { rm -f $(GATES) $(CELLS); exit 1; }
 
+# Conversions of the numpy model for the sequence test
+$(VECTORS): scola/model.py scola/model_vectors.py
+	$(PYTHON) -m scola.model_vectors $@ || { rm -f $@; exit 1; }
+
 # Sequence and code test in Verilator
 # Build and run are one recipe so that a failed run is never left behind as an up-to-date target.
-logic-test: $(RTL_SOURCES) tests/rtl/sar_logic_tb.sv tests/rtl/sar_logic_main.cpp
+logic-test: $(RTL_SOURCES) tests/rtl/sar_logic_tb.sv tests/rtl/sar_logic_main.cpp $(VECTORS)
 	@echo "logic-test: building the testbench with Verilator"
 	rm -rf $(TEST_DIR)
 	mkdir -p $(TEST_DIR)
@@ -71,7 +76,7 @@ logic-test: $(RTL_SOURCES) tests/rtl/sar_logic_tb.sv tests/rtl/sar_logic_main.cp
 		$(abspath tests/rtl/sar_logic_main.cpp) tests/rtl/sar_logic_tb.sv $(RTL_SOURCES) \
 		> $(TEST_DIR)/build.log 2>&1 || { tail -n 30 $(TEST_DIR)/build.log; exit 1; }
 	@echo "logic-test: running"
-	$(TEST_DIR)/sar_logic_test
+	$(TEST_DIR)/sar_logic_test +vectors=$(VECTORS)
 
 # Reset test in Icarus Verilog
 logic-reset: $(RTL_SOURCES) tests/rtl/sar_logic_reset_tb.sv

@@ -11,6 +11,8 @@ module sar_logic_tb;
   localparam int CONSTANT_RUN = 20;
   localparam int MODEL_RUN = 60;
   localparam int COARSE_UPDATES = 80;
+  // Model vectors hold levels and offsets in 1/256 LSB
+  localparam real VECTOR_SCALE = 256.0;
 
   // Checks
   typedef enum int {
@@ -35,6 +37,10 @@ module sar_logic_tb;
     CODE_PATTERNS,
     VALID_CONSTANT,
     CODE_COMPARATOR,
+    MODEL_VECTORS,
+    MODEL_CODE,
+    MODEL_UPDATE,
+    MODEL_COARSE,
     CHECK_COUNT
   } check_t;
 
@@ -44,7 +50,9 @@ module sar_logic_tb;
     "no pump after a saturated conversion", "coarse window", "coarse steady during pump", "one pulse per conversion",
     "valid strobe", "valid every 13 cycles", "DAC switching", "data held between strobes",
     "all decisions high give 1023", "all decisions low give 0", "code patterns",
-    "one valid per conversion with constant input", "codes from the comparator model"
+    "one valid per conversion with constant input", "codes from the comparator model",
+    "numpy model vectors read", "codes against the numpy model", "pump updates against the numpy model",
+    "coarse steps against the numpy model"
   };
   int evaluated [CHECK_COUNT];
   int mismatches [CHECK_COUNT];
@@ -65,13 +73,21 @@ module sar_logic_tb;
   always #(PERIOD / 2) clk = !clk;
 
   // Comparator models
-  typedef enum int {SCRIPTED, CONSTANT, BEHAVIOURAL} mode_t;
+  typedef enum int {SCRIPTED, CONSTANT, BEHAVIOURAL, MODEL} mode_t;
 
   mode_t      mode = SCRIPTED;
   bit         constant_level = 1'b0;
   real        level [0:FIRST_RUN - 1];
   real        input_level = 0.0;
   real        held_input = 0.0;
+  real        offset_a = 0.0;
+  real        offset_b = 0.0;
+
+  // Numpy model run
+  logic [127:0] vectors [0:FIRST_RUN - 1];
+  int         model_count = 0;
+  bit         model_update [0:FIRST_RUN - 1];
+  bit         model_coarse [0:FIRST_RUN - 1];
 
   // Reference state
   bit         running = 1'b0;
@@ -180,7 +196,12 @@ module sar_logic_tb;
       cmp_a = constant_level;
       cmp_b = constant_level;
     end else if (running) begin
-      decision = mode == SCRIPTED ? decision_for(conversion, cycle) : !short && residue() > 0.0;
+      if (mode == SCRIPTED)
+        decision = decision_for(conversion, cycle);
+      else if (mode == MODEL)
+        decision = (short ? 0.0 : residue()) + (clk_a ? offset_a : offset_b) > 0.0;
+      else
+        decision = !short && residue() > 0.0;
       cmp_a = clk_a ? decision : !decision;
       cmp_b = clk_b ? decision : !decision;
     end else begin
@@ -291,7 +312,10 @@ module sar_logic_tb;
     if (c < 12) begin
       expect_that(DATA_HELD, data == held_data, $sformatf("slot %0d data %0d, held %0d", s, data, held_data));
     end else if (s == 24) begin
-      if (mode == BEHAVIOURAL)
+      if (mode == MODEL)
+        expect_that(MODEL_CODE, data == code[n],
+                    $sformatf("conversion %0d at %0.4f LSB gave %0d, the model %0d", n, level[n], data, code[n]));
+      else if (mode == BEHAVIOURAL)
         expect_that(CODE_COMPARATOR, data == code[n],
                     $sformatf("input %0.2f LSB gave %0d, expected %0d", level[n], data, code[n]));
       else if (code[n] == 10'd1023)
@@ -313,6 +337,17 @@ module sar_logic_tb;
       expect_that(COARSE_WINDOW, x_is_a ? coarse_a == (calibrations_a <= COARSE_UPDATES)
                                         : coarse_b == (calibrations_b <= COARSE_UPDATES),
                   $sformatf("conversion %0d: coarse flag moved on a skipped update", n));
+    end
+
+    // Check the update and its step against the model
+    if (s == 25 && mode == MODEL) begin
+      expect_that(MODEL_UPDATE, (x_is_a ? pump_a : pump_b) == model_update[n] && !(x_is_a ? pump_b : pump_a),
+                  $sformatf("conversion %0d: pump_a %b pump_b %b, model update %b", n, pump_a, pump_b,
+                            model_update[n]));
+      if (model_update[n])
+        expect_that(MODEL_COARSE, (x_is_a ? coarse_a : coarse_b) == model_coarse[n],
+                    $sformatf("conversion %0d: coarse_a %b coarse_b %b, model coarse %b", n, coarse_a, coarse_b,
+                              model_coarse[n]));
     end
 
     // Count calibrations and check the coarse flag of the pumping comparator
@@ -386,6 +421,10 @@ module sar_logic_tb;
         cycle = c;
         if (c == 0) begin
           input_level = level[conversion];
+          if (mode == MODEL) begin
+            offset_a = $itor($signed(vectors[conversion][95:64])) / VECTOR_SCALE;
+            offset_b = $itor($signed(vectors[conversion][63:32])) / VECTOR_SCALE;
+          end
           if (n > 0)
             check_pulse_counts(n - 1);
           clear_pulse_counts();
@@ -416,6 +455,26 @@ module sar_logic_tb;
     clear_coarse_counts();
     release_reset();
     clear_pulse_counts();
+  endtask
+
+  // Read the numpy model's conversions
+  // Each word holds the level, A's and B's offsets before the conversion, and the model's
+  // code, update and step. A word without its valid bit ends the list.
+  task automatic load_model(string path);
+    for (int n = 0; n < FIRST_RUN; n++)
+      vectors[n] = '0;
+    $readmemh(path, vectors);
+    model_count = 0;
+    while (model_count < FIRST_RUN && vectors[model_count][31]) begin
+      level[model_count] = $itor($signed(vectors[model_count][127:96])) / VECTOR_SCALE;
+      code[model_count] = vectors[model_count][9:0];
+      model_update[model_count] = vectors[model_count][14];
+      model_coarse[model_count] = vectors[model_count][15];
+      expect_that(MODEL_VECTORS, vectors[model_count][13] == (model_count % 2 == 0),
+                  $sformatf("vector %0d: the model's X is not the controller's", model_count));
+      model_count++;
+    end
+    expect_that(MODEL_VECTORS, model_count > 0, $sformatf("no vectors in %s", path));
   endtask
 
   // Run with both comparators held at one level
@@ -483,6 +542,21 @@ module sar_logic_tb;
     mode = BEHAVIOURAL;
     restart();
     run_conversions(MODEL_RUN, "comparator model");
+
+    // Convert the numpy model's input sequence with its offsets
+    begin
+      automatic string path;
+      if (!$value$plusargs("vectors=%s", path))
+        path = "build/rtl/model_vectors.hex";
+      $display("numpy model: vectors from %s", path);
+      load_model(path);
+      if (model_count > 0) begin
+        $display("numpy model: %0d conversions", model_count);
+        mode = MODEL;
+        restart();
+        run_conversions(model_count, "numpy model");
+      end
+    end
 
     // Report
     begin
