@@ -2,13 +2,17 @@
 
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from scola.calibrate import calibrate
+from scola.calibrate import COARSE_UPDATES, calibrate, update_steps
 from scola.kit import run_ngspice, transient_control
 from scola.linearity import check_slope, code_error_lsb, gain_error_pct
+from scola.model import (Parameters, attenuation_from_load, comparator_deck, read_results, simulate,
+                         top_plate_deck)
+from scola.model import convert as model_convert
 from scola.offset import rising_edges
 from scola.waveforms import read_wrdata
 
@@ -261,6 +265,45 @@ def worst_residue(residues):
     return float(1e3 * np.max(np.abs(residues)))
 
 
+def model_parameters(run_dir, header, netlist, vdd, vcm, vref):
+    """Ideal model with this corner's attenuation and steps, from two short runs and the calibration run.
+
+    The calibrated offsets stand at zero, because the pre-run's 100 updates leave
+    each comparator in its limit cycle, within about one fine step of balance.
+    Reading them would take a threshold search on the core. The steps are the
+    pre-run's own changes of calp - caln, referred to the input by the gain of
+    the calibration pair over that of the main pair at the held decision point.
+    """
+    text = simulate(run_dir, "top_plate", top_plate_deck(header, netlist, vdd, vcm))
+    loads = read_results(text, ["held", "following"])
+    attenuation, _ = attenuation_from_load(loads["held"], loads["following"])
+
+    text = simulate(run_dir, "gain", comparator_deck(header, netlist, vdd, vcm, vref, noise=False, cm_offsets=(0.0,)))
+    values = read_results(text, ["gm_input_a", "gm_input_b", "gm_cal_a_0", "gm_cal_b_0"])
+    steps = update_steps(run_dir / "calibration.txt")
+    coarse, fine = [], []
+    for side in ("a", "b"):
+        gain = values[f"gm_cal_{side}_0"] / values[f"gm_input_{side}"]
+        if not 0 < gain < 1:
+            raise ValueError(f"comparator {side.upper()}: calibration gain {gain:.4g} is not plausible")
+        coarse.append(gain * float(np.mean(np.abs(steps[side][:COARSE_UPDATES]))))
+        fine.append(gain * float(np.mean(np.abs(steps[side][COARSE_UPDATES:]))))
+    parameters = replace(Parameters.ideal(coarse_step=float(np.mean(coarse)), fine_step=float(np.mean(fine)),
+                                          vref=vref), attenuation=attenuation)
+    print(f"convert: model attenuation {attenuation:.5f}, steps {1e3 * parameters.coarse_step:.4f} mV coarse and "
+          f"{1e3 * parameters.fine_step:.4f} mV fine, calibrated offsets taken as zero")
+    return parameters
+
+
+def agreement(model_codes, codes):
+    """Largest code difference between the model and the transistors, in LSB."""
+    model_codes = np.asarray(model_codes)
+    codes = np.asarray(codes)
+    if model_codes.shape != codes.shape or codes.size == 0:
+        raise ValueError(f"{model_codes.size} model codes against {codes.size} transistor codes")
+    return int(np.max(np.abs(model_codes.astype(int) - codes.astype(int))))
+
+
 def environment():
     """Project root, run folder, supply, common mode, kit header and cell netlist of a signoff command."""
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCM", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -309,6 +352,7 @@ def main():
               f"kick {1e3 * kick:+.5f} mV mean, {1e3 * peak:+.5f} mV peak")
 
     # Check the slope before the fit, which a swapped or halved DAC would pass
+    all_codes = codes
     codes = codes[WARMUP_CONVERSIONS:]
     print("convert: level_v  code")
     for level, code in zip(LEVELS_V, codes):
@@ -320,6 +364,14 @@ def main():
     print(f"short_residue_mv = {worst_residue(residues[pumped]):.5f}")
     print(f"short_kick_mv = {worst_residue(kicks[pumped]):.5f}")
     print(f"saturated_pump_pulses = {saturated_pulses}")
+
+    # Convert the same levels in the model, warm-up first, and compare the eight codes
+    parameters = model_parameters(run_dir, header, netlist, vdd, vcm, float(os.environ.get("SIGNOFF_VREF", "1.2")))
+    model_codes = model_convert(parameters, levels).codes
+    print("convert: level_v  code  model")
+    for level, code, expected in zip(levels, all_codes, model_codes):
+        print(f"convert: {level:+.4f}  {code}  {expected}")
+    print(f"model_agreement_lsb = {agreement(model_codes[WARMUP_CONVERSIONS:], codes)}")
     print("convert: finished")
     return 0
 
