@@ -868,7 +868,7 @@ def units_deck(header):
 
 PUMP_COARSE = 6
 PUMP_FINE = 6
-PUMP_HOLD = 26
+PUMP_HOLD = 13
 
 
 def environment():
