@@ -691,6 +691,9 @@ def pump_parameters(path, vdd, coarse, fine, hold_cycles, gain):
     Each node is read in the middle of its comparator's reset cycle, before each
     update and after the last, and at the end of a hold of hold_cycles.
     """
+    # Each firing kicks the nodes by about 1 mV, so every reading must fall in a reset cycle
+    if hold_cycles % 2:
+        raise ValueError(f"a hold of {hold_cycles} cycles ends in a firing cycle")
     time, vectors = read_wrdata(path, ["calp_a", "caln_a", "calp_b", "caln_b"])
     result = {}
     for side, first in (("a", 2 * PERIOD), ("b", 3 * PERIOD)):
@@ -868,7 +871,8 @@ def units_deck(header):
 
 PUMP_COARSE = 6
 PUMP_FINE = 6
-PUMP_HOLD = 13
+# Even, so that the hold ends in the same phase of the comparator's clock as it starts
+PUMP_HOLD = 14
 
 
 def environment():

@@ -235,6 +235,10 @@ def test_pump_steps_shares_and_droop(tmp_path):
     assert a["coarse_step"] == pytest.approx(0.1 * (0.004 * 1.2 + 0.008 * 0.6), rel=0.03)
     assert a["droop"] == pytest.approx(0.1 * 10e-6 * 2 * CONVERSION / (hold * PERIOD), rel=0.01)
 
+    # a hold that ends in a firing cycle must fail
+    with pytest.raises(ValueError):
+        pump_parameters(tmp_path / "pump.txt", vdd, coarse, fine, hold - 1, {"a": 0.1, "b": 0.2})
+
     # a pump that steps with the decision must fail
     swapped = [2 * 1.2 - c for c in columns]
     path = write_wrdata(tmp_path / "swapped.txt", time, swapped)
