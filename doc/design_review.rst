@@ -42,13 +42,17 @@ Faults found in the plan
      - Cp at most 100 fF per side. The model reads the attenuation per corner from a short cdac run.
        The eight levels lie within +-1.1 V and gain error is reported.
      - Row ``top_parasitic`` (top_load bench at every corner) and the convert bench's levels and
-       gain error. The model does not exist yet, so model agreement is not covered.
+       gain error. The model and converter benches each take the attenuation from their own
+       top-plate run with the comparators in reset, and row ``model_agreement`` holds the model's
+       codes within 1 LSB of the transistors' (met at tt; the other corners not run yet).
    * - DR4
      - The error budget left out the dither of the sign-sign loop and took the offset difference as
        uniform. At the row limits the total is 56.97 dB.
      - fatal to SNDR at the limits
      - Budget lines for both, with design targets that give 58.1 dB.
-     - Not covered yet: the model bench that runs each sign-sign loop with noise is not built.
+     - The model bench runs each comparator's sign-sign loop with the noise, steps and droop of its
+       own block runs at the corner (rows ``sndr`` and ``sndr_stretch``, 59.96 to 60.48 dB over
+       the five corners).
    * - DR5
      - No single step gives both range and residual. At 0.1 mV, 200 updates reach only 20 mV.
      - fatal for large offsets
@@ -108,8 +112,9 @@ the plan's droop budget and its benches allowed them.
      - Droop over 400 ns is held to a quarter of the fine step (0.025 mV) at every corner. The model
        must also show a steady-state offset within 0.5 mV with one update per 400 ns and noise.
      - Row ``cal_droop``: the hold bench's droop over the 400 ns hold with the comparators still
-       firing, 10 mismatch samples at every corner, limit 0.025 mV. The model half is not built yet
-       and stands in the pending list as ``model_steady_state``.
+       firing, 10 mismatch samples at every corner, limit 0.025 mV. Row ``model_steady_state``:
+       the model's steady-state offset with one update per 400 ns and noise, 0.160 to 0.195 mV
+       over the five corners.
    * - R2-2
      - At ss_cold the short's transmission gate has little gate drive with both plates near 0.9 V. A
        weak gate leaves a residue at the calibrating firing, and the loop calibrates to it. No bench
@@ -334,8 +339,8 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
        place of 58.1 dB. The offset difference of 0.417 mV misses the 0.4 mV stretch. A step
        below 0.10 mV only slows the tracking, which costs nothing while the droop stays near
        1e-4 mV.
-     - Not covered yet. The hold bench prints fine_step_mv and coarse_step_mv, but no row holds
-       them, and the open item fine_step leaves the effect to the model, which is not built.
+     - The model runs with the pump's own fine step at every corner, 0.145 to 0.200 mV, and rows
+       ``sndr`` and ``model_steady_state`` hold its effect (59.96 dB and 0.195 mV at worst).
    * - R4-4
      - Every update shares a node precharged to avdd onto one calibration node and a node
        precharged to vss onto the other. The common mode therefore moves by r (avdd/2 - CM)
@@ -355,7 +360,9 @@ runs, and the others from the extracted hold runs with +-22 mV of the previous s
        at tt with +22 mV injected the common mode of each comparator moved by -4.7 mV over the 80
        coarse updates and by +2.8 mV over the 120 fine ones, against -43.7 and -17.4 mV before
        (2026-12-24 00:05 UTC, ngspice on the hold deck with the four calibration nodes written
-       out). The common mode over 10^4 updates stays with the model, in the open item model.
+       out). Over 10240 updates at one update per 400 ns the model keeps the common mode between
+       1.171 and 1.282 V over the five corners, inside the 0.9 to 1.5 V where it measures the
+       calibration gain, and scales each step by that gain.
    * - R4-5
      - The plan made the calibration pair a quarter-width copy of the main pair at its length,
        so that its gain would follow the main pair over the corners. The regular-Vt 0.84/0.8 um

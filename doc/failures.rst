@@ -294,3 +294,20 @@ Raw search that never shrank its step
    of a brace expression and not its value, so ``time/{2*tbit}`` was evaluated as
    ``time/2*tbit`` and the exponent of the step stayed at zero. The divisor is now in parentheses,
    ``({2*tbit})``, and the bench at tt reads each raw offset to a bracket of 0.012 mV.
+
+Model attenuation read with a firing comparator
+   The model's first top-plate run followed the top_load bench and held comparator A firing, which
+   puts 96.0 fF on top_p at tt against 82.2 fF with both comparators in reset. The model's codes
+   then grew 0.33 % faster than the transistors' (+2.23 % against +1.89 % gain at tt), and the
+   converter bench's model agreement read 3 LSB at +-1.1 V (convert at tt, 2026-12-24 17:23 UTC,
+   commit a1899da with the model added). The charge that sets the codes is sampled while both
+   comparators sit in reset, and a firing comparator's load only scales each residue without
+   moving the point where its sign changes. The top-plate runs of the model and converter benches
+   now hold both comparators in reset, which gives an attenuation of 0.98128 at tt.
+
+Pump droop read inside a firing cycle
+   With a 13-cycle hold the model's pump run read its last calibration-node values in a firing
+   cycle of the comparator, where each firing kicks calp and caln by about 0.7 mV, and reported
+   0.031 mV of droop and 1.5 mV of common-mode drift per 400 ns at tt, where the 26-cycle hold
+   had read about 1e-7 mV. The hold must span an even number of cycles, and the reader now
+   refuses an odd one.

@@ -105,6 +105,87 @@ budget of the architecture, 3.80 ns at ss_cold in that run) and one planted layo
 lvt device drawn without its lvtn layer, which LVS must catch. Every bench of `signoff/scola.toml`
 that includes the core simulates its extracted layout.
 
+## Model
+
+`scola/model.py` converts a sequence of differential input levels the way the transistors and
+the controller do, and the `model` bench runs it at each corner with parameters from its own
+short block runs. It covers top-plate sampling with kT/C noise and the sampler's distortion, the
+attenuation Carray/(Carray + Cp) of every DAC step, the binary array with MIM unit mismatch,
+comparators A and B taking the decisions in turn with their own offset and noise, and each
+comparator's sign-sign loop: one update on the shorted plates in every second conversion, a step
+against its decision, coarse for its first 80 updates after reset and fine after, droop between
+updates, and no update after a code of 0 or 1023, which does not count toward the 80. Each update
+also moves the common mode of the calibration nodes, and the calibration gain follows that common
+mode. Every random draw comes from a fixed seed.
+
+`convert(parameters, levels)` returns, for each conversion, the code, whether X was A, whether a
+pump moved and whether its step was coarse, the calibrating decision, and the offsets of A and B
+before the conversion. `Parameters.ideal()` gives a converter with no noise, mismatch or
+distortion, attenuation 1 and the offsets and steps that you pass, and `linearity()` gives DNL
+and INL from a slow ramp. Each bench run leaves `model.json` in its run folder, with the
+parameters, the figures and the codes of the spectrum record.
+
+The bench takes every parameter from five short runs at its own corner, written and simulated
+through the cells that signoff supplies:
+
+| Run | Circuit | Parameters |
+|---|---|---|
+| comparator | core held at the decision point as in the noise bench, .noise, op and ac | noise of A and B, offset at the held point, calibration gain (calibration pair over main pair transconductance) from 0.9 to 1.5 V of common mode |
+| top_plate | one array side with its switches, short, core in reset and clock driver, ac | attenuation, top-plate load for kT/C |
+| pump | core from its reset level, 6 coarse and 6 fine updates of each comparator, 14-cycle hold | steps referred to the input by the gain, share fractions that move the common mode, droop |
+| sampler | both switches, arrays, drivers and core, one warm-up and seven samples at 3/7 of the sample rate | second and third harmonic, taken as a polynomial |
+| units | 200 single MIM units with mismatch on, ac | unit spread |
+
+The figures are the SNDR, ENOB and SFDR of the last of three 4096-sample records of a -1 dBFS
+tone at 1755/4096 of the sample rate, and `steady_offset_mv`, the rms of each comparator's offset
+before each update over the second half of 10240 updates, one every 400 ns, with its noise, the
+larger of A and B. That run converts a -20 dBFS tone, so that no conversion saturates. The runs
+below are `signoff sim signoff/scola.toml model --corner C --samples 0 -j 1` at commit 22823c0,
+one after another on 2026-12-24, timed with `/usr/bin/time`:
+
+| Corner | Start (UTC) | sndr_db | enob | sfdr_db | steady_offset_mv | User CPU |
+|---|---|---|---|---|---|---|
+| tt | 17:27:55 | 60.19 | 9.71 | 82.8 | 0.182 | 37.9 s |
+| ss_hot | 17:28:34 | 60.11 | 9.69 | 83.6 | 0.175 | 43.3 s |
+| ss_cold | 17:29:18 | 60.48 | 9.75 | 83.1 | 0.160 | 44.0 s |
+| ff_cold | 17:30:03 | 60.35 | 9.73 | 82.2 | 0.195 | 40.8 s |
+| ff_hot | 17:30:45 | 59.96 | 9.67 | 83.3 | 0.179 | 33.3 s |
+
+| Corner | Attenuation | Noise (mV rms) | Coarse and fine step (mV) | Calibration common mode (V) |
+|---|---|---|---|---|
+| tt | 0.98128 | 0.240 | 0.684 and 0.171 | 1.200 to 1.227 |
+| ss_hot | 0.98442 | 0.293 | 0.553 and 0.148 | 1.171 to 1.200 |
+| ss_cold | 0.98477 | 0.199 | 0.580 and 0.163 | 1.192 to 1.209 |
+| ff_cold | 0.97687 | 0.203 | 0.835 and 0.200 | 1.200 to 1.282 |
+| ff_hot | 0.97628 | 0.308 | 0.614 and 0.145 | 1.172 to 1.200 |
+
+The fine step is the pump's own, so the SNDR and the steady-state offset above include it at
+every corner, 0.145 to 0.200 mV against the calibration budget's 0.10 to 0.12 mV. At tt the
+model's fine step is 0.171 mV for both comparators, against 0.157 mV (A) and 0.162 mV (B) from
+the hold bench at the calibrated point (hold at tt, nominal sample, 2026-12-24 17:13 UTC, commit
+a1899da), 6 to 9 % higher. The model's gain comes from small-signal transconductances at the
+held point, 0.135 at tt, where the hold bench measures 0.123 and 0.127 from the forced updates.
+The held point also reads no offset on the symmetric extracted core, where the hold bench's raw
+search finds 0.77 mV, so the model starts each loop from 0 mV. Every model run is started from
+reset, and an offset of a few millivolts is gone within the 80 coarse updates.
+
+The converter bench converts its own levels in the model as well. It runs its own top-plate run
+and a gain run (about 3 s of CPU at tt), refers the steps of its calibration pre-run to the input
+and converts the two warm-up levels and the eight DC levels from reset with an otherwise ideal
+model. The calibrated offsets stand at zero, because the pre-run's 100 updates leave each
+comparator within about one fine step of balance, and reading them would take a threshold search
+on the core. At tt (2026-12-24, 17:25 to 17:30 UTC, commit bc2088d, 310.6 s of user CPU in all)
+the model gave codes 33, 170, 307, 443, 580, 717, 853 and 990 against the transistors' 33, 170,
+306, 443, 580, 717, 853 and 989, so `model_agreement_lsb` is 1, at the row's limit. The other
+corners of the converter bench have not been run with the model.
+
+The planted fault `tests/faults/cdac_top_wire_unit.patch` types the cdac's top-plate wire load as
+20p in place of 20f. The model bench then reads an attenuation of 0.1767, 10729 of the 12288
+conversions of the -1 dBFS tone saturate, and `sndr_db` falls to 8.40 dB at tt against 60.19 dB
+on the clean copy (`signoff sim ... model --corner tt` on a patched copy of commit 22823c0,
+2026-12-24 17:31:57 UTC, 36.3 s of user CPU). Its `[[fault]]` entry reruns row `sndr` at every
+corner.
+
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a
@@ -141,7 +222,7 @@ SIGNOFF OPEN, with only the items of `signoff/pending` failing.
 | loop_updates and loop_progress | 0 and at most 50 % | 0 and 39.9 % | ss_cold | extracted core, other blocks schematic |
 | power | at most 600 uW | 226.7 uW | tt | transistors, synthesised controller as kit cells |
 | logic_bench and logic_reset | 0 and 0 | 0 and 0 | | Verilator and Icarus |
-| sndr, model_agreement | | not measured | | the model is not built |
+| sndr, model_steady_state, model_agreement | | not in this run | | see Model for the bench runs |
 | logic_setup_slack, logic_hold_slack, logic_routing | | not measured | | the controller is not routed |
 
 The raw offsets are found by a successive-approximation search of the hold bench's input, driven
