@@ -20,8 +20,9 @@ tables: setup
 	$(PYTHON) tools/gmid.py --out build/tables
 
 # Eight DC levels at the typical corner
-# The bench's own log decides, because signoff sim also fails on rows that convert
-# does not print yet (model_agreement). A run that stops prints no finished line.
+# The bench's own log decides, because signoff sim also fails when a row such as
+# model_agreement misses, and the codes must still be printed. A run that stops
+# prints no finished line.
 CONVERT_LOG := build/convert/spec/convert/tt/command.log
 convert: setup cosim layout
 	@rm -rf build/convert

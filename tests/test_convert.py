@@ -294,3 +294,35 @@ def test_calibration_deck_has_a_ceiling_and_no_interpolation():
     words = transient_line(text)
     assert words[3:] == ["0", CEILING]
     assert "interp" not in text
+
+
+def test_model_agreement_is_the_largest_difference_either_way():
+    print("comparing model codes above and below the transistor codes")
+    assert convert.agreement([10, 20, 30], [10, 23, 30]) == 3
+    assert convert.agreement([10, 23, 30], [10, 20, 31]) == 3
+    with pytest.raises(ValueError):
+        convert.agreement([10, 20], [10, 20, 30])
+    with pytest.raises(ValueError):
+        convert.agreement([], [])
+
+
+def test_calibration_steps_are_read_in_each_reset_cycle(tmp_path):
+    print("reading known steps of A and B from a synthetic calibration run")
+    from scola.calibrate import NODES, RESET_CYCLES, UPDATES, update_steps
+    time = np.arange(0, (RESET_CYCLES + 2 * UPDATES + 3) * PERIOD, 0.1 * PERIOD)
+    vectors = {node: np.full(time.size, 1.2) for node in NODES}
+    for side, first, step in (("a", RESET_CYCLES * PERIOD, 1e-3), ("b", (RESET_CYCLES + 1) * PERIOD, -2e-3)):
+        for update in range(UPDATES):
+            after = time >= first + 2 * update * PERIOD + 0.75 * PERIOD
+            vectors[f"calp_{side}"][after] += step / 2
+            vectors[f"caln_{side}"][after] -= step / 2
+    path = write_wrdata(tmp_path / "calibration.txt", time, vectors, NODES)
+    steps = update_steps(path)
+    assert np.allclose(steps["a"], 1e-3)
+    assert np.allclose(steps["b"], -2e-3)
+    with pytest.raises(FileNotFoundError):
+        update_steps(tmp_path / "missing.txt")
+    short = write_wrdata(tmp_path / "short.txt", time[: time.size // 2],
+                         {node: values[: time.size // 2] for node, values in vectors.items()}, NODES)
+    with pytest.raises(ValueError):
+        update_steps(short)

@@ -287,3 +287,29 @@ def test_steady_run_must_update_every_conversion():
     run = convert(parameters, np.concatenate([np.full(2, 1.5), np.full(40, 0.05)]))
     with pytest.raises(ValueError):
         model.check_steady_run(run, updates=10)
+
+
+def test_common_mode_must_stay_where_the_gain_was_measured():
+    print("checking the calibration common mode against the gain table")
+    parameters = replace(Parameters.ideal(), gain_cm=(0.9, 1.2, 1.5), gain_ratio=(0.4, 1.0, 1.2))
+    flat = np.zeros(4)
+    run = Run(codes=np.full(4, 512), x_is_a=flat.astype(bool), updated=flat.astype(bool),
+              coarse=flat.astype(bool), decision=flat.astype(bool), offset_a=flat, offset_b=flat,
+              cm_a=np.array([1.2, 1.25, 1.3, 1.3]), cm_b=np.array([1.2, 1.15, 1.1, 1.1]))
+    assert model.working_range(parameters, run) == (1.1, 1.3)
+    outside = replace(run, cm_b=np.array([1.2, 1.0, 0.8, 0.8]))
+    with pytest.raises(ValueError):
+        model.working_range(parameters, outside)
+    weak = replace(run, cm_b=np.array([1.2, 1.0, 0.92, 0.92]))
+    with pytest.raises(ValueError):
+        model.working_range(parameters, weak)
+
+
+def test_common_mode_settles_at_the_share_balance():
+    print("running 4000 updates with up shares twice the down shares, from 1.2 V at 1.71 V")
+    parameters = replace(Parameters.ideal(), supply=1.71, share_up_fine=0.002, share_down_fine=0.001,
+                         share_up_coarse=0.002, share_down_coarse=0.001)
+    run = convert(parameters, np.full(8000, 0.05))
+    # each update moves the common mode by (up (supply - cm) - down cm) / 2, which rests at 2/3 supply
+    assert run.cm_a[-1] == pytest.approx(1.14, abs=1e-3)
+    assert run.cm_b[-1] == pytest.approx(1.14, abs=1e-3)
