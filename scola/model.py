@@ -5,7 +5,7 @@ import math
 import os
 import sys
 import time
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +40,7 @@ SEED = 20261224
 
 @dataclass(frozen=True)
 class Parameters:
-    """Everything that the model needs, in volts, farad ratios and seeds.
+    """Everything that the model needs, in volts, ratios and seeds.
 
     Offsets, steps, droop and noise are referred to the differential input.
     Steps move an offset against the decision that calls them. The droop is the
@@ -247,6 +247,8 @@ def spectrum_figures(codes, signal_bin):
         raise ValueError(f"signal bin {signal_bin} lies outside the record's 1 to {codes.size // 2 - 1}")
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power[0] = 0.0
+    if codes.size % 2 == 0:
+        power[-1] /= 2
     largest = int(np.argmax(power))
     if largest != signal_bin:
         raise ValueError(f"the largest bin is {largest}, not the signal bin {signal_bin}")
