@@ -140,16 +140,18 @@ The figures are the SNDR, ENOB and SFDR of the last of three 4096-sample records
 tone at 1755/4096 of the sample rate, and `steady_offset_mv`, the rms of each comparator's offset
 before each update over the second half of 10240 updates, one every 400 ns, with its noise, the
 larger of A and B. That run converts a -20 dBFS tone, so that no conversion saturates. The runs
-below are `signoff sim signoff/scola.toml model --corner C --samples 0 -j 1` at commit 22823c0,
-one after another on 2026-12-24, timed with `/usr/bin/time`:
+below are `signoff sim signoff/scola.toml model --corner C --samples 0 -j 1` at commit 153a81f,
+one after another on 2026-12-24, timed with `/usr/bin/time` on a machine shared with other
+runs. The same runs at commit 22823c0 a few minutes earlier, with the same parameters, took 33.3
+to 44.0 s each.
 
 | Corner | Start (UTC) | sndr_db | enob | sfdr_db | steady_offset_mv | User CPU |
 |---|---|---|---|---|---|---|
-| tt | 17:27:55 | 60.19 | 9.71 | 82.8 | 0.182 | 37.9 s |
-| ss_hot | 17:28:34 | 60.11 | 9.69 | 83.6 | 0.175 | 43.3 s |
-| ss_cold | 17:29:18 | 60.48 | 9.75 | 83.1 | 0.160 | 44.0 s |
-| ff_cold | 17:30:03 | 60.35 | 9.73 | 82.2 | 0.195 | 40.8 s |
-| ff_hot | 17:30:45 | 59.96 | 9.67 | 83.3 | 0.179 | 33.3 s |
+| tt | 17:36:18 | 60.19 | 9.71 | 82.8 | 0.182 | 47.2 s |
+| ss_hot | 17:37:06 | 60.11 | 9.69 | 83.6 | 0.175 | 41.8 s |
+| ss_cold | 17:37:49 | 60.48 | 9.75 | 83.1 | 0.160 | 46.8 s |
+| ff_cold | 17:38:38 | 60.35 | 9.73 | 82.2 | 0.195 | 51.8 s |
+| ff_hot | 17:39:30 | 59.96 | 9.67 | 83.3 | 0.179 | 44.1 s |
 
 | Corner | Attenuation | Noise (mV rms) | Coarse and fine step (mV) | Calibration common mode (V) |
 |---|---|---|---|---|
@@ -162,7 +164,7 @@ one after another on 2026-12-24, timed with `/usr/bin/time`:
 The fine step is the pump's own, so the SNDR and the steady-state offset above include it at
 every corner, 0.145 to 0.200 mV against the calibration budget's 0.10 to 0.12 mV. At tt the
 model's fine step is 0.171 mV for both comparators, against 0.157 mV (A) and 0.162 mV (B) from
-the hold bench at the calibrated point (hold at tt, nominal sample, 2026-12-24 17:13 UTC, commit
+the hold bench at the calibrated point (hold at tt, nominal sample, 2026-12-24 17:11 UTC, commit
 a1899da), 6 to 9 % higher. The model's gain comes from small-signal transconductances at the
 held point, 0.135 at tt, where the hold bench measures 0.123 and 0.127 from the forced updates.
 The held point also reads no offset on the symmetric extracted core, where the hold bench's raw
