@@ -62,6 +62,15 @@ switching-stress: setup layout
 	$(SIGNOFF) sim benches/switching.toml switching_stress --corner ff_cold --samples 0 -j 1 \
 		--out build/switching_stress
 
+# Controller through the kit's stock OpenROAD flow, written under build/flow
+.PHONY: flow flow-delays
+flow:
+	bash flow/run.sh
+
+# Clock-to-output delays for the cosimulation, from the last flow run
+flow-delays:
+	$(PYTHON) -m scola.flow --delays
+
 # Comparator core layout and its picture
 layout:
 	$(PYTHON) tools/draw_cmp_core.py --out build/layout/cmp_core.gds

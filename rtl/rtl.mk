@@ -44,21 +44,22 @@ $(COSIM_SO): rtl/sar_logic_cosim.sv $(RTL_SOURCES) rtl/rtl.mk
 	mv $(COSIM_DIR)/.so $@
 	@echo "cosim: wrote $@"
 
-# Map to kit cells
-$(SYNTH): $(RTL_SOURCES) tools/synth_sar.tcl
+# Map to kit cells and write the transistor-level subcircuit
+$(SYNTH) $(GATES) &: $(RTL_SOURCES) tools/synth_sar.tcl
 	@echo "synth: mapping $(RTL_SOURCES) to sky130_fd_sc_hd"
 	@test -f $(KIT_CELLS) || { echo "synth: $(KIT_CELLS) is missing"; exit 1; }
 	mkdir -p $(RTL_BUILD)
-	rm -f $@
+	rm -f $(SYNTH) $(GATES)
 	$(YOSYS) -q -l $(RTL_BUILD)/synth.log -c tools/synth_sar.tcl
 	@grep -A3 'Chip area' $(RTL_BUILD)/sar_logic_stat.txt
+	@echo "$(GATE_PORTS)" > $(RTL_BUILD)/gate_ports.txt
+	@grep '^\.SUBCKT sar_logic_gates ' $(GATES) | cut -d' ' -f3- | tr -d . | cmp -s - $(RTL_BUILD)/gate_ports.txt \
+		|| { echo "synth: the ports of $(GATES) are not in the order that the decks use"; rm -f $(GATES); exit 1; }
+	@echo "synth: wrote $(GATES)"
 
-# Write the transistor-level netlist
-$(GATES) $(CELLS) &: $(SYNTH) tools/netlist_spice.py
-	@echo "synth: writing $(GATES)"
-	$(PYTHON) tools/netlist_spice.py $(SYNTH) --module sar_logic --subckt sar_logic_gates \
-		--library $(KIT_CELLS) --netlist $(GATES) --cells $(CELLS) --ports "$(GATE_PORTS)" \
-		|| { rm -f $(GATES) $(CELLS); exit 1; }
+# Copy the used kit cells with junction areas
+$(CELLS): $(GATES) tools/cell_junctions.py
+	$(PYTHON) tools/cell_junctions.py $(GATES) --library $(KIT_CELLS) --cells $(CELLS) || { rm -f $(CELLS); exit 1; }
 
 # Sequence and code test in Verilator
 # Build and run are one recipe so that a failed run is never left behind as an up-to-date target.

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ WARMUP_CONVERSIONS = len(WARMUP_LEVELS_V)
 FULL_SCALE_CODES = (0, 1023)
 RESET_CYCLES = 8.25
 COSIM = Path("build/rtl/sar_logic_cosim.so")
+DELAY_FILE = Path(__file__).resolve().parent.parent / "flow" / "delays.toml"
 
 # Controller ports in the order of the cosim vectors, most significant bit first
 INPUTS = ["cmp_b", "cmp_a", "rst_n", "clk"]
@@ -67,9 +69,27 @@ def input_pwl(sign, vcm, levels):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def deck(header, netlist, root, vdd, vcm, state, levels, probes=()):
+def controller_delays(process, path=DELAY_FILE):
+    """Rise and fall delay in seconds of each controller output into the analog block, at one process."""
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+    if process not in table:
+        raise KeyError(f"{path} has no delays for process {process}")
+    delays = {}
+    for group, ports in table["groups"].items():
+        entry = table[process][group]
+        for port in ports:
+            delays[port.replace("[", "").replace("]", "")] = (1e-9 * entry["rise_ns"], 1e-9 * entry["fall_ns"])
+    missing = [name for name in TO_ANALOG if name not in delays]
+    if missing:
+        raise KeyError(f"{path} has no delay for {', '.join(missing)}")
+    return delays
+
+
+def deck(header, netlist, root, vdd, vcm, state, levels, probes=(), process="tt"):
     """Converter deck text for one conversion a level, the calibration nodes preloaded with state."""
     stop = conversion_start(len(levels)) + PERIOD
+    delays = controller_delays(process)
     saved = " ".join(f"v({n}_obs)" for n in OBSERVED) + " v(vin_p) v(vin_n) " + " ".join(probes)
     lines = [
         "SCOLA conversion of eight DC levels",
@@ -107,10 +127,20 @@ def deck(header, netlist, root, vdd, vcm, state, levels, probes=()):
         f".model bridge_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p)",
         "acontroller [" + " ".join(f"{n}_d" for n in INPUTS) + "] [" + " ".join(f"{n}_d" for n in OUTPUTS)
         + "] controller",
-        f".model controller d_cosim(simulation=\"{root / COSIM}\" delay=100p)",
-        "abridge_out [" + " ".join(f"{n}_d" for n in TO_ANALOG) + "] ["
+        f".model controller d_cosim(simulation=\"{root / COSIM}\" delay=1p)",
+        "",
+        f"* routed controller's clock-to-output delays, {process} Liberty",
+        "* The cosim's own delay is kept to 1 ps, so that these stages carry the delay.",
+    ]
+    for name in TO_ANALOG:
+        rise, fall = delays[name]
+        lines += [f"adelay_{name} {name}_d {name}_q delay_{name}",
+                  f".model delay_{name} d_buffer(rise_delay={rise:.4g} fall_delay={fall:.4g} input_load=0)"]
+    lines += [
+        "",
+        "abridge_out [" + " ".join(f"{n}_q" for n in TO_ANALOG) + "] ["
         + " ".join(f"{n}_o" for n in TO_ANALOG) + "] bridge_out",
-        "abridge_obs [" + " ".join(f"{n}_d" for n in OBSERVED) + "] ["
+        "abridge_obs [" + " ".join(f"{n}_q" if n in TO_ANALOG else f"{n}_d" for n in OBSERVED) + "] ["
         + " ".join(f"{n}_obs" for n in OBSERVED) + "] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         "",
@@ -276,12 +306,19 @@ def environment():
     return root, run_dir, vdd, vcm, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
+def corner_process():
+    """Process of the signoff corner, which picks the controller's delays."""
+    if "SIGNOFF_PROCESS" not in os.environ:
+        raise RuntimeError("SIGNOFF_PROCESS not set: run this bench through signoff")
+    return os.environ["SIGNOFF_PROCESS"]
+
+
 def main():
     root, run_dir, vdd, vcm, header, netlist = environment()
     state = calibrate(run_dir, header, netlist, vdd, vcm)
     deck_path = run_dir / "convert.sp"
     levels = input_levels()
-    deck_path.write_text(deck(header, netlist, root, vdd, vcm, state, levels, RESIDUE_PROBES))
+    deck_path.write_text(deck(header, netlist, root, vdd, vcm, state, levels, RESIDUE_PROBES, corner_process()))
     print(f"convert: running {deck_path}", flush=True)
     run_ngspice(deck_path, run_dir / "convert.log", timeout=1800)
 

@@ -294,3 +294,61 @@ def test_calibration_deck_has_a_ceiling_and_no_interpolation():
     words = transient_line(text)
     assert words[3:] == ["0", CEILING]
     assert "interp" not in text
+
+
+DELAY_TEXT = """
+[groups]
+comparator_clock = ["clk_a", "clk_b"]
+sample = ["sample"]
+short = ["short"]
+pump = ["pump_a", "pump_b"]
+coarse = ["coarse_a", "coarse_b"]
+dac = [{dac}]
+
+[tt]
+comparator_clock = {{ rise_ns = 0.8, fall_ns = 0.7 }}
+sample = {{ rise_ns = 0.9, fall_ns = 0.6 }}
+short = {{ rise_ns = 0.9, fall_ns = 0.9 }}
+pump = {{ rise_ns = 1.0, fall_ns = 1.0 }}
+coarse = {{ rise_ns = 1.0, fall_ns = 0.8 }}
+dac = {{ rise_ns = 1.2, fall_ns = 1.1 }}
+""".format(dac=", ".join(f'"{side}[{bit}]"' for side in ("dp_h", "dp_l", "dn_h", "dn_l") for bit in range(9)))
+
+
+def test_delays_are_read_in_seconds_for_each_edge(tmp_path):
+    print("checking the controller's delays as the deck reads them")
+    path = tmp_path / "delays.toml"
+    path.write_text(DELAY_TEXT)
+    delays = convert.controller_delays("tt", path)
+    assert delays["clk_a"] == pytest.approx((0.8e-9, 0.7e-9))
+    assert delays["sample"] == pytest.approx((0.9e-9, 0.6e-9))
+    assert delays["dn_l0"] == pytest.approx((1.2e-9, 1.1e-9))
+    assert set(convert.TO_ANALOG) <= set(delays)
+
+
+def test_missing_delay_file_or_process_fails(tmp_path):
+    print("checking that a missing delay file or process stops the deck")
+    with pytest.raises(FileNotFoundError):
+        convert.controller_delays("tt", tmp_path / "delays.toml")
+    path = tmp_path / "delays.toml"
+    path.write_text(DELAY_TEXT)
+    with pytest.raises(KeyError, match="ss"):
+        convert.controller_delays("ss", path)
+    path.write_text(DELAY_TEXT.replace('coarse = ["coarse_a", "coarse_b"]', 'coarse = ["coarse_a"]'))
+    with pytest.raises(KeyError, match="coarse_b"):
+        convert.controller_delays("tt", path)
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_committed_delays_reach_every_analog_input(process):
+    print(f"checking the committed delays at {process}")
+    text = convert.deck("header.spice", "cells.spice", Path("/root"), VDD, 0.9,
+                        {"calp_a": 1.2, "caln_a": 1.2, "calp_b": 1.2, "caln_b": 1.2}, convert.input_levels(),
+                        process=process)
+    delays = convert.controller_delays(process)
+    for name in convert.TO_ANALOG:
+        rise, fall = delays[name]
+        assert 0.3e-9 < rise < 3e-9 and 0.3e-9 < fall < 3e-9
+        assert f".model delay_{name} d_buffer(rise_delay={rise:.4g} fall_delay={fall:.4g} input_load=0)" in text
+        assert f"adelay_{name} {name}_d {name}_q delay_{name}" in text
+    assert "delay=100p" not in text

@@ -1,0 +1,35 @@
+# SAR controller on sky130hd
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+REPO_DIR := $(abspath $(FLOW_DIR)/..)
+KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sar_logic
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(REPO_DIR)/rtl/sar_logic.sv
+export SDC_FILE = $(FLOW_DIR)/sar_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The flow reads the SDC's period as picoseconds unless told
+export ABC_CLOCK_PERIOD_IN_PS = 15380
+
+# Buffer the inputs only
+# Each output drives one nearby driver input, and a port buffer would take 0.2 ns of its budget.
+export BUFFER_PORTS_ARGS = -inputs
+
+# Floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+# Time and repair at the slow and the fast corner
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.2
+
+# Repair after the tree, with the port delays read again against the built tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export SCOLA_SDC = $(SDC_FILE)
