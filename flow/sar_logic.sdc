@@ -43,13 +43,16 @@ set_false_path -rise_from [get_clocks clk] -fall_to [get_clocks clk] -through $o
 set_false_path -fall_from [get_clocks clk] -rise_to [get_clocks clk] -through $outputs
 
 # Bound the comparator decisions
-# The decision reaches cmp_a or cmp_b through the controller's own clk_a or clk_b output, the clock
-# driver and the comparator, so the input delay adds all three, counted from the clock port. The first
-# term is the budget that the output delays above hold clk_a and clk_b to, so STA covers the
-# whole chain in two checks. The driver's rising edge into comparator A takes 0.17 ns at ss_cold
-# (clock driver schematic, tools/clock_delay.py, 2026-12-24 17:20 UTC). The drawn core decides a
-# 0.5 LSB input in 3.80 ns at ss_cold (cmp_core configuration, bench core_decision, extracted layout,
-# CI run of 2026-12-24 15:34 UTC at commit 5f81fe8).
+# A decision reaches cmp_a or cmp_b through the controller's own clk_a or clk_b output, the clock
+# driver and the comparator, so the input delay adds all three, counted from the clock port. The
+# first term is the budget that the output delays above hold clk_a and clk_b to, so the two checks
+# together cover the whole chain at each corner. A generated clock on clk_a and clk_b would carry
+# the routed delay itself, but the flow times both corners in one session, where a generated
+# clock's latency mixes them, and clk_a and clk_b are data to the pump gates as well.
+# The driver's rising edge into comparator A takes 0.17 ns at ss_cold (clock driver schematic,
+# tools/clock_delay.py, 2026-12-24 17:22 UTC at commit 0ba7541). The drawn core decides a 0.5 LSB
+# input in 3.80 ns at ss_cold (cmp_core configuration, bench core_decision, extracted layout, CI run
+# of 2026-12-24 15:34 UTC at commit 5f81fe8).
 set driver_delay 0.17
 set decision_time 3.80
 set_input_delay -clock clk -max [expr {$clock_budget + $driver_delay + $decision_time}] $decisions
