@@ -5,6 +5,7 @@ current_design sar_logic
 # Bit clock, 65 MHz
 set clk_period 15.38
 create_clock -name clk -period $clk_period [get_ports clk]
+# Allow 50 ps of jitter from the clock source
 set_clock_uncertainty 0.05 [get_clocks clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [get_clocks clk]

@@ -211,6 +211,15 @@ add `SAMPLES=10`. Its log and figures are left in build/bench/BENCH/CORNER. Add
 benches at a time as the machine has cores and prints the user and system CPU time of each
 `signoff run`.
 
+`make flow` places and routes the controller with the kit's stock OpenROAD flow scripts (under
+`$FLOW_HOME`, with OpenROAD on the path) on sky130hd at 65 MHz, timed and repaired at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and writes everything
+under build/flow. The flow bench runs it and prints the worst setup and hold slack and the
+violations left by detailed routing. `make flow-delays` then writes flow/delays.toml, the routed
+clock-to-output delays at tt, ss and ff that the convert and loop decks give the controller's
+outputs. The slow Liberty is at 1.60 V and 100 C, so its slack is pessimistic in supply and
+optimistic in temperature against the analog corners' 1.71 V and 125 C.
+
 Four longer runs stay out of CI, and their results are written down. `make crossings` runs each
 block's shortest bench at the corners that the specification's ranges allow beyond the five
 locked ones and writes the generated Corner crossings document. `make hold-network` runs the hold
