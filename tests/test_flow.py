@@ -1,5 +1,7 @@
 """Tests of the flow bench's readers"""
 
+import tomllib
+
 import pytest
 
 from scola import flow
@@ -82,7 +84,6 @@ def test_missing_corner_or_port_delay_fails():
 
 def test_delay_file_round_trips():
     print("checking the delay file text")
-    import tomllib
     delays = flow.group_delays(delay_report(1.0))
     table = tomllib.loads(flow.delay_file(delays, "a test run"))
     assert table["ss"]["comparator_clock"]["rise_ns"] == pytest.approx(1.4)
