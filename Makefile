@@ -77,6 +77,15 @@ plots: setup all layout
 		--model $(PLOT_DIR)/model/spec/model/$(PLOT_CORNER)/model.json --model-label $(PLOT_CORNER) --out doc
 	$(MAKE) --no-print-directory layout-png
 
+# Controller through the kit's stock OpenROAD flow, written under build/flow
+.PHONY: flow flow-delays
+flow:
+	bash flow/run.sh
+
+# Clock-to-output delays for the cosimulation, from the last flow run
+flow-delays:
+	$(PYTHON) -m scola.flow --delays
+
 # Comparator core layout and its picture
 layout:
 	$(PYTHON) tools/draw_cmp_core.py --out build/layout/cmp_core.gds
