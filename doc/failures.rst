@@ -311,3 +311,30 @@ Pump droop read inside a firing cycle
    0.031 mV of droop and 1.5 mV of common-mode drift per 400 ns at tt, where the 26-cycle hold
    had read about 1e-7 mV. The hold must span an even number of cycles, and the reader now
    refuses an odd one.
+
+DAC controls timed against the wrong clock edge
+   The first SDC gave the DAC controls one output delay on the falling clock edge. The RTL drives
+   them from both edges (``active`` on the rising edge, the decisions on the falling one), so STA
+   checked the rising-edge launch against the falling edge half a cycle later and reported a
+   false setup miss. Each output group now has its delay on both edges, with false paths across
+   the edges, so every launch is held to its own budget of 2.0 or 2.4 ns.
+
+Controller outputs over their budget through port buffers
+   With the flow's default buffers on every port, the slow corner's setup slack was -0.26 ns
+   (flow run of 2026-12-24 at about 17:15 UTC). The output buffers and a buf_2 driving cell on
+   clk cost about 0.3 ns of the 2.0 ns from the clock to clk_a and clk_b. The flow now buffers the
+   inputs only, the inputs get the 100 ps edges of the analog benches, and the setup repair works
+   to a 0.2 ns margin. The slow corner's worst setup slack is +0.034 ns (coarse_a, from a set
+   flip-flop).
+
+Gate netlist with its pins in Liberty order
+   Yosys's write_spice connects each cell instance in the pin order of the cell's module. Read from
+   Liberty, that order is not the kit SPICE subcircuit's, and it has no supply pins. The synthesis
+   script now reads stub modules in the kit SPICE pin order and ties the supply pins to dvdd and
+   vss ports. Under ``yosys -import``, Tcl's own ``rename`` and ``cd`` clash with Yosys's, so the
+   script calls ``yosys rename`` and ``yosys cd``.
+
+Flow stopped by a parallel make
+   Running the stock flow with ``make -j`` stopped with "No rule to make target
+   2_1_floorplan.sdc", because some steps' side outputs have no rule of their own. The flow script
+   runs make serially and gives the tools their threads through NUM_CORES.
