@@ -338,3 +338,20 @@ Flow stopped by a parallel make
    Running the stock flow with ``make -j`` stopped with "No rule to make target
    2_1_floorplan.sdc", because some steps' side outputs have no rule of their own. The flow script
    runs make serially and gives the tools their threads through NUM_CORES.
+
+Calibrating kick with unequal comparator clock edges
+   With the routed controller's own output delays in the converter decks (flow/delays.toml), the
+   calibrating firing at ss_cold saw 0.0955 mV of top-plate difference at its clock edge and a mean
+   kick of 0.295 mV at +-1.1 V, against 0.023 and 0.191 mV with 100 ps on every output (convert at
+   ss_cold, 2026-12-24 18:05 UTC, commit 0eb4e42). Both grow in proportion to the code and change
+   sign with it. At 12 T, X's clock rises as Y's falls, and each edge kicks the top plates' common
+   mode by about 0.8 mV through its input pair. At the slow Liberty, clk_a rises 1.423 ns and clk_b
+   falls 1.517 ns after the clock, so the two kicks no longer cancel. The bottom plates then reach
+   vref and vss through driver paths of unequal impedance, which turns the common-mode kick into a
+   difference in proportion to the code. With one delay of 1.470 ns on both clock edges the same
+   deck reads 0.026 and 0.192 mV, and moving the short's delay to 100 ps changes nothing (0.088 and
+   0.302 mV). The near-full-scale kick of Design review R6-1 is the same effect. The fix needs the
+   comparator clocks to reach the core with matched edges whatever the controller's skew (for
+   example the comparator clocks made as true and complement in the clock driver), or the
+   calibrating firing isolated from the code on the bottom plates. Neither is built, and
+   short_residue and short_kick stand in the open items.
