@@ -19,6 +19,8 @@ WIDTH_IN = 6.0
 HEIGHT_IN = 3.2
 DPI = 110
 SAMPLE_RATE = 1 / (13 * 15.38e-9)
+# Ramp points per code, so that the count of each code varies by under 0.1 LSB
+LINEARITY_PER_CODE = 200
 
 
 def convergence(time, vectors, side):
@@ -94,7 +96,7 @@ def plot_spectrum(data, out, label):
 
 def plot_linearity(parameters, out, label):
     """DNL and INL of the model's codes 1 to 1022 from a slow ramp."""
-    dnl, inl = linearity(parameters)
+    dnl, inl = linearity(parameters, per_code=LINEARITY_PER_CODE)
     codes = np.arange(1, 1 + dnl.size)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(WIDTH_IN, HEIGHT_IN * 1.4), dpi=DPI, sharex=True)
     top.plot(codes, dnl, lw=0.5, color="tab:blue")
