@@ -571,3 +571,58 @@ gives no pump pulse. The skip can be fooled only when the excess over full scale
 offset of the comparator that took the last decision, and then the residue is no larger than that
 offset, as in any conversion. A clipped sine near Nyquist, worked by hand at 1.3 V and 0.4844 and
 0.499 of the sample rate, makes a comparator miss at most 5 or 72 updates in a row (2 to 29 us).
+
+Review of the model and the routed controller
+---------------------------------------------
+
+The model, its bench, the routed controller, its delay file, the controller bench around the
+model and the planted faults were reviewed by a reviewer who had no part in them. The review read
+the specification, the architecture and its design review, and the code. It ran the model bench at
+tt and ff_cold, the flow, OpenROAD on the routed design with four other kit Liberty files, the
+model's pump deck with its coarse edge moved, and the logic bench on a controller that takes its
+saturation flag from the nine capacitor bits only (which failed five checks). The four findings
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-1
+     - The flow timed its slow corner at 100 C only. At 1.60 V the kit's cells are slower cold,
+       and with ss_n40C_1v60 the routed controller's worst setup slack was -0.238 ns (coarse_b,
+       2.188 ns against its 2.0 ns budget), and the DAC controls took 2.45 ns against 2.4 ns.
+     - wrong figure, fatal to ``logic_setup_slack``
+     - ss_n40C_1v60 is now a third corner of the flow's repair and of the flow bench. The repair
+       does not close it: -0.229 ns at that corner (flow run of 2026-12-24 18:57 UTC). The paths
+       are flip-flop outputs through the clock tree's 0.7 ns, with the coarse flags from slow set
+       flip-flops and the DAC controls behind an AND gate.
+     - Row ``logic_setup_slack``, open.
+   * - R7-2
+     - ``model_steady_state`` holds the rms of the loop's offset to 0.5 mV. In the same run the
+       largest offset reached 0.71 mV at tt, and the largest difference of A and B 0.87 mV at tt
+       and 1.07 mV at ff_cold, against 0.7 mV.
+     - misleads
+     - The model bench prints the peak offset and the peak difference over the second half of its
+       steady-state run, held to 0.5 and 0.7 mV by two new rows. Both miss at every corner with
+       the pump's 0.145 to 0.200 mV fine step. At tt the model meets them with a fine step near
+       0.08 mV.
+     - Rows ``model_steady_peak`` and ``model_steady_difference_peak``, open.
+   * - R7-3
+     - The model's pump deck dropped both coarse flags at one instant, inside comparator B's last
+       coarse pump pulse, which read B's coarse step 2.2 % low.
+     - wrong figure (small)
+     - Each coarse flag now falls a quarter cycle before its own comparator's first fine firing,
+       and the reader refuses steps of one kind that spread by more than 5 %.
+     - Test of the model's pump reader with a step cut short.
+   * - R7-4
+     - The delay file held one table a process, so ss_cold ran with 100 C delays and ff_hot with
+       -40 C, 1.95 V delays, 10 to 25 % off.
+     - costs margin
+     - The delay file holds one table a corner, from ss_n40C_1v60 for ss_cold and ff_100C_1v65 for
+       ff_hot.
+     - Tests of the delay file for every corner; convert and loop at every corner.

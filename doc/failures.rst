@@ -355,3 +355,14 @@ Calibrating kick with unequal comparator clock edges
    example the comparator clocks made as true and complement in the clock driver), or the
    calibrating firing isolated from the code on the bottom plates. Neither is built, and
    short_residue and short_kick stand in the open items.
+
+Controller timed hot only at its slow supply
+   The flow's slow corner was ss_100C_1v60 alone, on the belief that hot is slower. At 1.60 V the
+   kit's cells are slower at -40 C, and ss_n40C_1v60 gave -0.238 ns of setup slack on the routed
+   controller (Design review, R7-1). The flow now repairs and reports at both slow Liberty files.
+   It does not close the cold one (-0.229 ns), which stands in the open items.
+
+Coarse flags dropped inside a pump pulse
+   The model's pump deck dropped both comparators' coarse flags at one instant, which fell inside
+   comparator B's last coarse pulse and cut that step to 4.42 mV at the nodes against about
+   5.08 mV (Design review, R7-3). Each flag now falls between its own comparator's pulses.

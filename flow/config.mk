@@ -22,9 +22,11 @@ export BUFFER_PORTS_ARGS = -inputs
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
-# Time and repair at the slow and the fast corner
-export CORNERS = slow fast
+# Time and repair at the slow corner, hot and cold, and the fast corner
+# At 1.60 V the kit's cells are slower at -40 C than at 100 C, so the slow corner is timed at both.
+export CORNERS = slow cold fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Routing takes back part of what repair wins on the placed estimate, so repair aims past zero.
 export HOLD_SLACK_MARGIN = 0.1

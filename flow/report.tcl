@@ -5,9 +5,11 @@ set kit_lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set liberty [dict create \
   tt $kit_lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
   slow $kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
-  fast $kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib]
+  cold $kit_lib/sky130_fd_sc_hd__ss_n40C_1v60.lib \
+  fast $kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib \
+  fast_hot $kit_lib/sky130_fd_sc_hd__ff_100C_1v65.lib]
 
-# Load the routed design at three corners
+# Load the routed design at every corner
 define_corners {*}[dict keys $liberty]
 dict for {corner path} $liberty {
   read_liberty -corner $corner $path
@@ -36,7 +38,7 @@ puts [format "area die_um = %.2f x %.2f" [expr {double([$die dx]) / $dbu}] [expr
 report_design_area
 
 # Report the worst slack of each corner, with the derate
-foreach corner {slow fast tt} {
+foreach corner {slow cold fast tt fast_hot} {
   foreach {check delay} {setup max hold min} {
     set ends [find_timing_paths -path_delay $delay -corner $corner -group_path_count 1 -endpoint_path_count 1]
     if {[llength $ends] == 0} {
@@ -54,7 +56,7 @@ foreach corner {slow fast tt} {
 set_timing_derate -early 1.0
 set_timing_derate -late 1.0
 set half [expr {$clk_period / 2.0}]
-foreach corner {tt slow fast} {
+foreach corner {tt slow cold fast fast_hot} {
   foreach port $outputs {
     set name [get_name $port]
     foreach {edge from offset} [list rise -rise_from 0.0 fall -fall_from $half] {

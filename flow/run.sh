@@ -24,7 +24,7 @@ make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$(pwd)/flow/config.mk" WORK_HOME="$work" NUM_CORES="$jobs" \
     finish > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log"; echo "flow: ORFS failed, see $work/flow.log"; exit 1; }
 
-# Time the routed design at tt, slow and fast
+# Time the routed design at tt and at the slow and fast corners
 echo "flow: timing the routed design"
 openroad -no_init -no_splash -exit -threads 1 flow/report.tcl > "$work/report.log" 2>&1 \
     || { tail -n 40 "$work/report.log"; echo "flow: the timing report failed, see $work/report.log"; exit 1; }

@@ -73,15 +73,15 @@ def input_pwl(sign, vcm, levels):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def controller_delays(process, path=DELAY_FILE):
-    """Rise and fall delay in seconds of each controller output into the analog block, at one process."""
+def controller_delays(corner, path=DELAY_FILE):
+    """Rise and fall delay in seconds of each controller output into the analog block, at one corner."""
     with open(path, "rb") as file:
         table = tomllib.load(file)
-    if process not in table:
-        raise KeyError(f"{path} has no delays for process {process}")
+    if corner not in table:
+        raise KeyError(f"{path} has no delays for corner {corner}")
     delays = {}
     for group, ports in table["groups"].items():
-        entry = table[process][group]
+        entry = table[corner][group]
         for port in ports:
             delays[port.replace("[", "").replace("]", "")] = (1e-9 * entry["rise_ns"], 1e-9 * entry["fall_ns"])
     missing = [name for name in TO_ANALOG if name not in delays]
@@ -90,10 +90,10 @@ def controller_delays(process, path=DELAY_FILE):
     return delays
 
 
-def deck(header, netlist, root, vdd, vcm, state, levels, probes=(), process="tt"):
+def deck(header, netlist, root, vdd, vcm, state, levels, probes=(), corner="tt"):
     """Converter deck text for one conversion a level, the calibration nodes preloaded with state."""
     stop = conversion_start(len(levels)) + PERIOD
-    delays = controller_delays(process)
+    delays = controller_delays(corner)
     saved = " ".join(f"v({n}_obs)" for n in OBSERVED) + " v(vin_p) v(vin_n) " + " ".join(probes)
     lines = [
         "SCOLA conversion of eight DC levels",
@@ -133,7 +133,7 @@ def deck(header, netlist, root, vdd, vcm, state, levels, probes=(), process="tt"
         + "] controller",
         f".model controller d_cosim(simulation=\"{root / COSIM}\" delay=1p)",
         "",
-        f"* routed controller's clock-to-output delays, {process} Liberty",
+        f"* routed controller's clock-to-output delays, {corner} corner",
         "* The cosim's own delay is kept to 1 ps, so that these stages carry the delay.",
     ]
     for name in TO_ANALOG:
@@ -349,11 +349,11 @@ def environment():
     return root, run_dir, vdd, vcm, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
-def corner_process():
-    """Process of the signoff corner, which picks the controller's delays."""
-    if "SIGNOFF_PROCESS" not in os.environ:
-        raise RuntimeError("SIGNOFF_PROCESS not set: run this bench through signoff")
-    return os.environ["SIGNOFF_PROCESS"]
+def corner_name():
+    """Name of the signoff corner, which picks the controller's delays."""
+    if "SIGNOFF_CORNER" not in os.environ:
+        raise RuntimeError("SIGNOFF_CORNER not set: run this bench through signoff")
+    return os.environ["SIGNOFF_CORNER"]
 
 
 def main():
@@ -361,7 +361,7 @@ def main():
     state = calibrate(run_dir, header, netlist, vdd, vcm)
     deck_path = run_dir / "convert.sp"
     levels = input_levels()
-    deck_path.write_text(deck(header, netlist, root, vdd, vcm, state, levels, RESIDUE_PROBES, corner_process()))
+    deck_path.write_text(deck(header, netlist, root, vdd, vcm, state, levels, RESIDUE_PROBES, corner_name()))
     print(f"convert: running {deck_path}", flush=True)
     run_ngspice(deck_path, run_dir / "convert.log", timeout=1800)
 

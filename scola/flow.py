@@ -18,14 +18,19 @@ AREA = re.compile(r"^area (die|core)_um2 = ([0-9.]+)$", re.M)
 DELAY = re.compile(r"^delay (\w+) (rise|fall) (\S+) (rise|fall) = ([-+0-9.eE]+)$", re.M)
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)")
 
-SIGNOFF_CORNERS = ("slow", "fast")
+# Liberty corners that the flow repairs and the rows judge: slow at 100 C and at -40 C, because at
+# 1.60 V the kit's cells are slower cold, and fast
+SIGNOFF_CORNERS = ("slow", "cold", "fast")
+# Liberty of each analog corner's delays, the nearest that the kit has to its supply and temperature
 LIBERTY = {
     "tt": "sky130_fd_sc_hd__tt_025C_1v80",
-    "ss": "sky130_fd_sc_hd__ss_100C_1v60",
-    "ff": "sky130_fd_sc_hd__ff_n40C_1v95",
+    "ss_hot": "sky130_fd_sc_hd__ss_100C_1v60",
+    "ss_cold": "sky130_fd_sc_hd__ss_n40C_1v60",
+    "ff_cold": "sky130_fd_sc_hd__ff_n40C_1v95",
+    "ff_hot": "sky130_fd_sc_hd__ff_100C_1v65",
 }
-# Liberty corner of each process in the timing report
-REPORT_CORNER = {"tt": "tt", "ss": "slow", "ff": "fast"}
+# Timing report corner of each analog corner
+REPORT_CORNER = {"tt": "tt", "ss_hot": "slow", "ss_cold": "cold", "ff_cold": "fast", "ff_hot": "fast_hot"}
 
 DAC_PORTS = [f"{side}[{bit}]" for side in ("dp_h", "dp_l", "dn_h", "dn_l") for bit in range(9)]
 GROUPS = {
@@ -76,10 +81,10 @@ def group_delays(text):
     for corner, _, port, transition, value in DELAY.findall(text):
         delays.setdefault(corner, {}).setdefault(port, {}).setdefault(transition, []).append(float(value))
     result = {}
-    for process, corner in REPORT_CORNER.items():
+    for analog, corner in REPORT_CORNER.items():
         if corner not in delays:
             raise ValueError(f"no output delays for corner {corner}")
-        result[process] = {}
+        result[analog] = {}
         for group, ports in GROUPS.items():
             entry = {}
             for transition in ("rise", "fall"):
@@ -87,7 +92,7 @@ def group_delays(text):
                 if len(values) == 0:
                     raise ValueError(f"no {transition} delay for {group} at corner {corner}")
                 entry[transition] = max(values)
-            result[process][group] = entry
+            result[analog][group] = entry
     return result
 
 
@@ -104,8 +109,8 @@ def delay_file(delays, source):
     ]
     lines += [f"{group} = [{', '.join(repr(port).replace(chr(39), chr(34)) for port in ports)}]"
               for group, ports in GROUPS.items()]
-    for process, groups in delays.items():
-        lines += ["", f"[{process}]", f'liberty = "{LIBERTY[process]}"']
+    for analog, groups in delays.items():
+        lines += ["", f"[{analog}]", f'liberty = "{LIBERTY[analog]}"']
         lines += [f"{group} = {{ rise_ns = {entry['rise']:.3f}, fall_ns = {entry['fall']:.3f} }}"
                   for group, entry in groups.items()]
     return "\n".join(lines) + "\n"
@@ -161,8 +166,8 @@ def main():
     violations = route_violations(ROUTE_LOG.read_text())
     die, core = areas(report)
     print(f"flow: die {die:.0f} um2, core {core:.0f} um2")
-    print("flow: the slow corner is ss_100C_1v60, pessimistic in supply (1.60 V against the analog "
-          "corners' 1.71 V) and optimistic in temperature (100 C against 125 C)")
+    print("flow: the slow corners are ss_100C_1v60 and ss_n40C_1v60, pessimistic in supply (1.60 V against "
+          "the analog corners' 1.71 V); the hot one stops at 100 C against the analog corners' 125 C")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {violations}")

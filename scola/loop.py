@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from scola.calibrate import NODES, calibrate
-from scola.convert import CYCLES, PERIOD, conversion_start, corner_process, deck, environment, read_codes
+from scola.convert import CYCLES, PERIOD, conversion_start, corner_name, deck, environment, read_codes
 from scola.kit import run_ngspice
 
 # A DC level off a code boundary leaves a residue on the plates when the short closes
@@ -65,7 +65,7 @@ def main():
     state = calibrate(run_dir, header, netlist, vdd, vcm)
     deck_path = run_dir / "loop.sp"
     levels = np.full(CONVERSIONS, LEVEL_V)
-    deck_path.write_text(deck(header, netlist, root, vdd, vcm, shifted(state), levels, PROBES, corner_process()))
+    deck_path.write_text(deck(header, netlist, root, vdd, vcm, shifted(state), levels, PROBES, corner_name()))
     print(f"loop: running {deck_path}", flush=True)
     run_ngspice(deck_path, run_dir / "loop.log", timeout=1800)
 

@@ -273,6 +273,21 @@ def steady_offsets(run):
     return result
 
 
+def steady_peaks(run):
+    """Largest offset of each comparator before its own updates and largest offset difference, over the second half.
+
+    Returns A's and B's peaks and the peak of A - B, in volts.
+    """
+    peaks = []
+    for is_a, offsets in ((True, run.offset_a), (False, run.offset_b)):
+        mine = np.flatnonzero(run.updated & (run.x_is_a == is_a))
+        if mine.size < 2:
+            raise ValueError(f"comparator {'A' if is_a else 'B'} took fewer than two updates")
+        peaks.append(float(np.max(np.abs(offsets[mine[mine.size // 2:]]))))
+    half = run.offset_a.size // 2
+    return peaks[0], peaks[1], float(np.max(np.abs(run.offset_a[half:] - run.offset_b[half:])))
+
+
 def check_steady_run(run, updates=STEADY_UPDATES):
     """Raise unless every conversion moved a pump and each comparator took at least updates of them."""
     if not np.all(run.updated):
@@ -629,7 +644,9 @@ def pump_deck(header, netlist, vdd, vcm, vref, coarse, fine, hold_cycles, input_
     first_a = 2 * PERIOD
     first_b = first_a + PERIOD
     stop = first_a + (2 * updates + hold_cycles + 2) * PERIOD
-    coarse_end = first_a + 2 * coarse * PERIOD - 0.25 * PERIOD
+    # Each flag falls a quarter cycle before its comparator's first fine firing, between its own
+    # pulses, as the controller moves it, so that no pulse of the other comparator is split
+    coarse_end = {side: first + (2 * coarse - 0.25) * PERIOD for side, first in (("a", first_a), ("b", first_b))}
     edge = 100e-12
 
     def pulses(name, delay, width, count=0):
@@ -660,11 +677,12 @@ def pump_deck(header, netlist, vdd, vcm, vref, coarse, fine, hold_cycles, input_
         "* pump steps in the second half of each firing, coarse first",
         pulses("pump_a", first_a + PERIOD / 2, PERIOD / 2 - edge, updates),
         pulses("pump_b", first_b + PERIOD / 2, PERIOD / 2 - edge, updates),
-        f"vcoarse coarse_source 0 pwl(0 {vdd} {coarse_end:.6g} {vdd} {coarse_end + edge:.6g} 0)",
+        *(f"vcoarse_{side} coarse_{side}_source 0 pwl(0 {vdd} {end:.6g} {vdd} {end + edge:.6g} 0)"
+          for side, end in coarse_end.items()),
         f"vrst rst_source 0 pwl(0 0 {first_a - PERIOD:.6g} 0 {first_a - PERIOD + edge:.6g} {vdd})",
     ]
     for name, source in (("clk_a", "clk_a"), ("clk_b", "clk_b"), ("pump_a", "pump_a"), ("pump_b", "pump_b"),
-                         ("coarse_a", "coarse"), ("coarse_b", "coarse"), ("rst_n", "rst")):
+                         ("coarse_a", "coarse_a"), ("coarse_b", "coarse_b"), ("rst_n", "rst")):
         lines.append(f"r{name} {source}_source {name} 50")
     nodes = ["calp_a", "caln_a", "calp_b", "caln_b"]
     saved = " ".join(f"v(xcore.{node})" for node in nodes)
@@ -685,6 +703,10 @@ def pump_deck(header, netlist, vdd, vcm, vref, coarse, fine, hold_cycles, input_
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# Largest departure of one step from the mean of its kind; the steps shrink by about 1 % over a run
+STEP_SPREAD = 0.05
 
 
 def pump_parameters(path, vdd, coarse, fine, hold_cycles, gain):
@@ -715,7 +737,11 @@ def pump_parameters(path, vdd, coarse, fine, hold_cycles, gain):
         kinds = {"coarse": slice(0, coarse), "fine": slice(coarse, coarse + fine)}
         entry = {}
         for kind, part in kinds.items():
-            entry[f"{kind}_step"] = gain[side] * float(np.mean(-difference[part]))
+            steps = -difference[part]
+            if np.max(np.abs(steps / np.mean(steps) - 1)) > STEP_SPREAD:
+                raise ValueError(f"comparator {side.upper()}: its {kind} steps spread over "
+                                 f"{1e3 * steps.min():.3f} to {1e3 * steps.max():.3f} mV, so a pulse was cut")
+            entry[f"{kind}_step"] = gain[side] * float(np.mean(steps))
             entry[f"share_up_{kind}"] = float(np.mean(up[part]))
             entry[f"share_down_{kind}"] = float(np.mean(down[part]))
         start = np.interp(instants[-1], time, vectors[f"calp_{side}"] - vectors[f"caln_{side}"])
@@ -1050,7 +1076,14 @@ def main():
     print(f"model: steady offset rms {1e3 * offsets[0]:.4f} mV (A), {1e3 * offsets[1]:.4f} mV (B)")
     print(f"model: calibration common mode {low:.4f} to {high:.4f} V over the run")
     figures["steady_offset_mv"] = 1e3 * worst(offsets)
+    peak_a, peak_b, peak_difference = steady_peaks(steady)
+    print(f"model: steady offset peak {1e3 * peak_a:.4f} mV (A), {1e3 * peak_b:.4f} mV (B), difference peak "
+          f"{1e3 * peak_difference:.4f} mV")
+    figures["steady_offset_peak_mv"] = 1e3 * worst([peak_a, peak_b])
+    figures["steady_difference_peak_mv"] = 1e3 * peak_difference
     print(f"steady_offset_mv = {figures['steady_offset_mv']:.4f}")
+    print(f"steady_offset_peak_mv = {figures['steady_offset_peak_mv']:.4f}")
+    print(f"steady_difference_peak_mv = {figures['steady_difference_peak_mv']:.4f}")
     write_record(env["run_dir"] / "model.json", parameters, run, figures, RECORD)
     print(f"model: {time.process_time() - start:.1f} s of CPU in this process")
     return 0

@@ -358,26 +358,26 @@ def test_delays_are_read_in_seconds_for_each_edge(tmp_path):
     assert set(convert.TO_ANALOG) <= set(delays)
 
 
-def test_missing_delay_file_or_process_fails(tmp_path):
-    print("checking that a missing delay file or process stops the deck")
+def test_missing_delay_file_or_corner_fails(tmp_path):
+    print("checking that a missing delay file or corner stops the deck")
     with pytest.raises(FileNotFoundError):
         convert.controller_delays("tt", tmp_path / "delays.toml")
     path = tmp_path / "delays.toml"
     path.write_text(DELAY_TEXT)
-    with pytest.raises(KeyError, match="ss"):
-        convert.controller_delays("ss", path)
+    with pytest.raises(KeyError, match="ss_cold"):
+        convert.controller_delays("ss_cold", path)
     path.write_text(DELAY_TEXT.replace('coarse = ["coarse_a", "coarse_b"]', 'coarse = ["coarse_a"]'))
     with pytest.raises(KeyError, match="coarse_b"):
         convert.controller_delays("tt", path)
 
 
-@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
-def test_committed_delays_reach_every_analog_input(process):
-    print(f"checking the committed delays at {process}")
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"])
+def test_committed_delays_reach_every_analog_input(corner):
+    print(f"checking the committed delays at {corner}")
     text = convert.deck("header.spice", "cells.spice", Path("/root"), VDD, 0.9,
                         {"calp_a": 1.2, "caln_a": 1.2, "calp_b": 1.2, "caln_b": 1.2}, convert.input_levels(),
-                        process=process)
-    delays = convert.controller_delays(process)
+                        corner=corner)
+    delays = convert.controller_delays(corner)
     for name in convert.TO_ANALOG:
         rise, fall = delays[name]
         assert 0.3e-9 < rise < 3e-9 and 0.3e-9 < fall < 3e-9

@@ -239,6 +239,14 @@ def test_pump_steps_shares_and_droop(tmp_path):
     with pytest.raises(ValueError):
         pump_parameters(tmp_path / "pump.txt", vdd, coarse, fine, hold - 1, {"a": 0.1, "b": 0.2})
 
+    # a step cut short, as a coarse edge inside a pulse would, must fail
+    cut = [column.copy() for column in columns]
+    late = time >= 3 * PERIOD + 2 * (coarse - 1) * PERIOD + 0.75 * PERIOD
+    cut[3][late] -= 0.3 * 0.008 * 0.6
+    path = write_wrdata(tmp_path / "cut.txt", time, cut)
+    with pytest.raises(ValueError, match="B"):
+        pump_parameters(path, vdd, coarse, fine, hold, {"a": 0.1, "b": 0.2})
+
     # a pump that steps with the decision must fail
     swapped = [2 * 1.2 - c for c in columns]
     path = write_wrdata(tmp_path / "swapped.txt", time, swapped)
@@ -313,3 +321,20 @@ def test_common_mode_settles_at_the_share_balance():
     # each update moves the common mode by (up (supply - cm) - down cm) / 2, which rests at 2/3 supply
     assert run.cm_a[-1] == pytest.approx(1.14, abs=1e-3)
     assert run.cm_b[-1] == pytest.approx(1.14, abs=1e-3)
+
+
+def test_steady_peaks_take_the_largest_magnitude_either_way():
+    print("picking the steady-state peaks of A, B and A - B from a known run")
+    from scola.model import steady_peaks
+    count = 8
+    x_is_a = np.arange(count) % 2 == 0
+    for sign in (1, -1):
+        offset_a = sign * np.array([9, 9, 1e-4, 2e-4, -3e-4, 1e-4, 1e-4, -1e-4])
+        offset_b = sign * np.array([9, 9, 0, -2e-4, 1e-4, 4e-4, 0, 1e-4])
+        run = Run(codes=np.full(count, 512), x_is_a=x_is_a, updated=np.ones(count, dtype=bool),
+                  coarse=np.zeros(count, dtype=bool), decision=np.zeros(count, dtype=bool), offset_a=offset_a,
+                  offset_b=offset_b, cm_a=np.zeros(count), cm_b=np.zeros(count))
+        peak_a, peak_b, difference = steady_peaks(run)
+        assert peak_a == pytest.approx(3e-4)
+        assert peak_b == pytest.approx(4e-4)
+        assert difference == pytest.approx(4e-4)
