@@ -360,7 +360,10 @@ Controller timed hot only at its slow supply
    The flow's slow corner was ss_100C_1v60 alone, on the belief that hot is slower. At 1.60 V the
    kit's cells are slower at -40 C, and ss_n40C_1v60 gave -0.238 ns of setup slack on the routed
    controller (Design review, R7-1). The flow now repairs and reports at both slow Liberty files.
-   It does not close the cold one (-0.229 ns), which stands in the open items.
+   It does not close the cold one (-0.229 ns), which stands in the open items. A trial with the
+   coarse flags stored in reset flip-flops and the clock tree's clusters widened to one level
+   (flow run of 2026-12-24 19:05 UTC, not kept) gave -0.259 ns, now on the DAC controls, because
+   the tree kept its two levels.
 
 Coarse flags dropped inside a pump pulse
    The model's pump deck dropped both comparators' coarse flags at one instant, which fell inside

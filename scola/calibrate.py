@@ -19,20 +19,46 @@ CEILING = "2n"
 NODES = ["calp_a", "caln_a", "calp_b", "caln_b"]
 
 
+def core_sources(vdd, first_a, updates, coarse):
+    """Clock, pump, coarse and reset sources of cmp_core through 50 ohm, A firing first at first_a.
+
+    Each comparator takes updates pump pulses, coarse of them with its coarse flag high. Each
+    flag falls a quarter cycle before its own comparator's first fine firing, between its own
+    pulses, as the controller moves it. Reset is released one cycle before first_a.
+    """
+    edge = 100e-12
+    first_b = first_a + PERIOD
+
+    def pulses(name, delay, width, count=0):
+        repeat = f" {count}" if count else ""
+        return (f"v{name} {name}_source 0 pulse(0 {vdd} {delay:.6g} {edge:.6g} {edge:.6g} "
+                f"{width:.6g} {2 * PERIOD:.6g}{repeat})")
+
+    lines = [
+        "* comparator clocks, A on even cycles and B on odd ones",
+        pulses("clk_a", first_a, PERIOD - edge),
+        pulses("clk_b", first_b, PERIOD - edge),
+        "",
+        "* pump steps in the second half of each firing",
+        pulses("pump_a", first_a + PERIOD / 2, PERIOD / 2 - edge, updates),
+        pulses("pump_b", first_b + PERIOD / 2, PERIOD / 2 - edge, updates),
+        "",
+        "* coarse steps for the first updates, reset released on a clock edge",
+    ]
+    for side, first in (("a", first_a), ("b", first_b)):
+        end = first + (2 * coarse - 0.25) * PERIOD
+        lines.append(f"vcoarse_{side} coarse_{side}_source 0 pwl(0 {vdd} {end:.6g} {vdd} {end + edge:.6g} 0)")
+    lines.append(f"vrst rst_source 0 pwl(0 0 {first_a - PERIOD:.6g} 0 {first_a - PERIOD + edge:.6g} {vdd})")
+    for name in ("clk_a", "clk_b", "pump_a", "pump_b", "coarse_a", "coarse_b"):
+        lines.append(f"r{name} {name}_source {name} 50")
+    lines.append("rrst_n rst_source rst_n 50")
+    return lines
+
+
 def calibration_deck(header, netlist, vdd, vcm, updates=UPDATES):
     """Deck of cmp_core on a zero input: reset, then the updates of both comparators at the bit clock."""
     stop = (RESET_CYCLES + 2 * updates + 2) * PERIOD
     first_a = RESET_CYCLES * PERIOD
-    first_b = first_a + PERIOD
-    coarse_end = first_a + 2 * COARSE_UPDATES * PERIOD - 0.25 * PERIOD
-    edge = 100e-12
-    width = PERIOD / 2 - edge
-
-    def pulses(name, delay, period_width, count=0):
-        repeat = f" {count}" if count else ""
-        return (f"v{name} {name}_source 0 pulse(0 {vdd} {delay:.6g} {edge:.6g} {edge:.6g} "
-                f"{period_width:.6g} {2 * PERIOD:.6g}{repeat})")
-
     lines = [
         "SCOLA comparator core calibration from reset",
         f".include {header}",
@@ -49,21 +75,8 @@ def calibration_deck(header, netlist, vdd, vcm, updates=UPDATES):
         "rtop_p cm top_p 50",
         "rtop_n cm top_n 50",
         "",
-        "* comparator clocks, A on even cycles and B on odd ones",
-        pulses("clk_a", first_a, PERIOD - edge),
-        pulses("clk_b", first_b, PERIOD - edge),
-        "",
-        "* pump steps in the second half of each firing",
-        pulses("pump_a", first_a + PERIOD / 2, width, updates),
-        pulses("pump_b", first_b + PERIOD / 2, width, updates),
-        "",
-        "* coarse steps for the first updates, reset released on a clock edge",
-        f"vcoarse coarse_source 0 pwl(0 {vdd} {coarse_end:.6g} {vdd} {coarse_end + edge:.6g} 0)",
-        f"vrst rst_source 0 pwl(0 0 {first_a - PERIOD:.6g} 0 {first_a - PERIOD + edge:.6g} {vdd})",
     ]
-    for name, source in (("clk_a", "clk_a"), ("clk_b", "clk_b"), ("pump_a", "pump_a"), ("pump_b", "pump_b"),
-                         ("coarse_a", "coarse"), ("coarse_b", "coarse"), ("rst_n", "rst")):
-        lines.append(f"r{name} {source}_source {name} 50")
+    lines += core_sources(vdd, first_a, updates, COARSE_UPDATES)
     lines += [
         "",
         "xcore top_p top_n clk_a clk_b pump_a pump_b coarse_a coarse_b rst_n cmp_a cmp_b vref avdd 0 cmp_core",

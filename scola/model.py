@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from scola.calibrate import core_sources
 from scola.kit import run_ngspice
 from scola.waveforms import read_wrdata
 
@@ -642,18 +643,7 @@ def pump_deck(header, netlist, vdd, vcm, vref, coarse, fine, hold_cycles, input_
     """
     updates = coarse + fine
     first_a = 2 * PERIOD
-    first_b = first_a + PERIOD
     stop = first_a + (2 * updates + hold_cycles + 2) * PERIOD
-    # Each flag falls a quarter cycle before its comparator's first fine firing, between its own
-    # pulses, as the controller moves it, so that no pulse of the other comparator is split
-    coarse_end = {side: first + (2 * coarse - 0.25) * PERIOD for side, first in (("a", first_a), ("b", first_b))}
-    edge = 100e-12
-
-    def pulses(name, delay, width, count=0):
-        repeat = f" {count}" if count else ""
-        return (f"v{name} {name}_source 0 pulse(0 {vdd} {delay:.6g} {edge:.6g} {edge:.6g} "
-                f"{width:.6g} {2 * PERIOD:.6g}{repeat})")
-
     lines = [
         "SCOLA model: calibration pump steps, droop and common mode",
         f".include {header}",
@@ -670,20 +660,8 @@ def pump_deck(header, netlist, vdd, vcm, vref, coarse, fine, hold_cycles, input_
         "rtop_p tp top_p 50",
         "rtop_n tn top_n 50",
         "",
-        "* comparator clocks, A on even cycles and B on odd ones",
-        pulses("clk_a", first_a, PERIOD - edge),
-        pulses("clk_b", first_b, PERIOD - edge),
-        "",
-        "* pump steps in the second half of each firing, coarse first",
-        pulses("pump_a", first_a + PERIOD / 2, PERIOD / 2 - edge, updates),
-        pulses("pump_b", first_b + PERIOD / 2, PERIOD / 2 - edge, updates),
-        *(f"vcoarse_{side} coarse_{side}_source 0 pwl(0 {vdd} {end:.6g} {vdd} {end + edge:.6g} 0)"
-          for side, end in coarse_end.items()),
-        f"vrst rst_source 0 pwl(0 0 {first_a - PERIOD:.6g} 0 {first_a - PERIOD + edge:.6g} {vdd})",
     ]
-    for name, source in (("clk_a", "clk_a"), ("clk_b", "clk_b"), ("pump_a", "pump_a"), ("pump_b", "pump_b"),
-                         ("coarse_a", "coarse_a"), ("coarse_b", "coarse_b"), ("rst_n", "rst")):
-        lines.append(f"r{name} {source}_source {name} 50")
+    lines += core_sources(vdd, first_a, updates, coarse)
     nodes = ["calp_a", "caln_a", "calp_b", "caln_b"]
     saved = " ".join(f"v(xcore.{node})" for node in nodes)
     lines += [

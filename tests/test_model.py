@@ -338,3 +338,18 @@ def test_steady_peaks_take_the_largest_magnitude_either_way():
         assert peak_a == pytest.approx(3e-4)
         assert peak_b == pytest.approx(4e-4)
         assert difference == pytest.approx(4e-4)
+
+
+def test_each_coarse_flag_falls_between_its_own_pulses():
+    print("placing each comparator's coarse edge after its last coarse pulse and before its first fine one")
+    import re
+    from scola.calibrate import core_sources
+    first_a, coarse = 2 * PERIOD, 6
+    lines = core_sources(1.8, first_a, 12, coarse)
+    for side, first in (("a", first_a), ("b", first_a + PERIOD)):
+        text = next(line for line in lines if line.startswith(f"vcoarse_{side} "))
+        edge = float(re.search(r"pwl\(0 1.8 (\S+) ", text).group(1))
+        last_coarse_end = first + 2 * (coarse - 1) * PERIOD + PERIOD
+        first_fine_start = first + 2 * coarse * PERIOD + PERIOD / 2
+        assert last_coarse_end < edge < first_fine_start
+        assert any(line.startswith(f"rcoarse_{side} coarse_{side}_source coarse_{side} ") for line in lines)

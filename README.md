@@ -19,7 +19,7 @@ comparator's calibration holds, and its offset drifts with the leakage of the ca
 until the input returns. That drift is small near the balance of a small offset, but at ff_hot a
 comparator calibrated against a 35 mV raw offset can drift 0.33 to 0.94 mV in 1 ms, which stands
 in the open items (Design review, R6-2). After the input returns, each update moves the offset by
-one fine step of 0.10 to 0.18 mV, one update every 400 ns.
+one fine step of 0.145 to 0.200 mV (the model bench's pump run), one update every 400 ns.
 
 ## Block diagram
 
@@ -88,7 +88,7 @@ which keeps every n-diffusion within the 15 um of LU.2.
 The top plates cross the axis without running beside each other. top_p, on the outer gates, has
 the axis track to itself, and top_n joins its two inner gates along the row and crosses the axis
 on one met2 line, which both comparators share. The extracted wiring is 2.80 fF on top_p and
-2.31 fF on top_n. The top_load bench measures both plates, and top_p is the heavier (Results).
+2.31 fF on top_n. The top_load bench measures both plates, and top_p is the heavier (Datasheet, Electrical characteristics).
 
 The calibration nodes run between their 10 pF capacitors, the pump and the input row on a met5
 spine over a grounded met4 shield, which covers every pump, clock and logic track the spine
@@ -105,142 +105,29 @@ budget of the architecture, 3.80 ns at ss_cold in that run) and one planted layo
 lvt device drawn without its lvtn layer, which LVS must catch. Every bench of `signoff/scola.toml`
 that includes the core simulates its extracted layout.
 
-## Model
-
-`scola/model.py` converts a sequence of differential input levels the way the transistors and
-the controller do, and the `model` bench runs it at each corner with parameters from its own
-short block runs. It covers top-plate sampling with kT/C noise and the sampler's distortion, the
-attenuation Carray/(Carray + Cp) of every DAC step, the binary array with MIM unit mismatch,
-comparators A and B taking the decisions in turn with their own offset and noise, and each
-comparator's sign-sign loop: one update on the shorted plates in every second conversion, a step
-against its decision, coarse for its first 80 updates after reset and fine after, droop between
-updates, and no update after a code of 0 or 1023, which does not count toward the 80. Each update
-also moves the common mode of the calibration nodes, and the calibration gain follows that common
-mode. Every random draw comes from a fixed seed.
-
-`convert(parameters, levels)` returns, for each conversion, the code, whether X was A, whether a
-pump moved and whether its step was coarse, the calibrating decision, and the offsets of A and B
-before the conversion. `Parameters.ideal()` gives a converter with no noise, mismatch or
-distortion, attenuation 1 and the offsets and steps that you pass, and `linearity()` gives DNL
-and INL from a slow ramp. Each bench run leaves `model.json` in its run folder, with the
-parameters, the figures and the codes of the spectrum record.
-
-The bench takes every parameter from five short runs at its own corner, written and simulated
-through the cells that signoff supplies:
-
-| Run | Circuit | Parameters |
-|---|---|---|
-| comparator | core held at the decision point as in the noise bench, .noise, op and ac | noise of A and B, offset at the held point, calibration gain (calibration pair over main pair transconductance) from 0.9 to 1.5 V of common mode |
-| top_plate | one array side with its switches, short, core in reset and clock driver, ac | attenuation, top-plate load for kT/C |
-| pump | core from its reset level, 6 coarse and 6 fine updates of each comparator, 14-cycle hold | steps referred to the input by the gain, share fractions that move the common mode, droop |
-| sampler | both switches, arrays, drivers and core, one warm-up and seven samples at 3/7 of the sample rate | second and third harmonic, taken as a polynomial |
-| units | 200 single MIM units with mismatch on, ac | unit spread |
-
-The figures are the SNDR, ENOB and SFDR of the last of three 4096-sample records of a -1 dBFS
-tone at 1755/4096 of the sample rate, and `steady_offset_mv`, the rms of each comparator's offset
-before each update over the second half of 10240 updates, one every 400 ns, with its noise, the
-larger of A and B. That run converts a -20 dBFS tone, so that no conversion saturates. The runs
-below are `signoff sim signoff/scola.toml model --corner C --samples 0 -j 1` at commit 153a81f,
-one after another on 2026-12-24, timed with `/usr/bin/time` on a machine shared with other
-runs. The same runs at commit 22823c0 a few minutes earlier, with the same parameters, took 33.3
-to 44.0 s each.
-
-| Corner | Start (UTC) | sndr_db | enob | sfdr_db | steady_offset_mv | User CPU |
-|---|---|---|---|---|---|---|
-| tt | 17:36:18 | 60.19 | 9.71 | 82.8 | 0.182 | 47.2 s |
-| ss_hot | 17:37:06 | 60.11 | 9.69 | 83.6 | 0.175 | 41.8 s |
-| ss_cold | 17:37:49 | 60.48 | 9.75 | 83.1 | 0.160 | 46.8 s |
-| ff_cold | 17:38:38 | 60.35 | 9.73 | 82.2 | 0.195 | 51.8 s |
-| ff_hot | 17:39:30 | 59.96 | 9.67 | 83.3 | 0.179 | 44.1 s |
-
-| Corner | Attenuation | Noise (mV rms) | Coarse and fine step (mV) | Calibration common mode (V) |
-|---|---|---|---|---|
-| tt | 0.98128 | 0.240 | 0.684 and 0.171 | 1.200 to 1.227 |
-| ss_hot | 0.98442 | 0.293 | 0.553 and 0.148 | 1.171 to 1.200 |
-| ss_cold | 0.98477 | 0.199 | 0.580 and 0.163 | 1.192 to 1.209 |
-| ff_cold | 0.97687 | 0.203 | 0.835 and 0.200 | 1.200 to 1.282 |
-| ff_hot | 0.97628 | 0.308 | 0.614 and 0.145 | 1.172 to 1.200 |
-
-The fine step is the pump's own, so the SNDR and the steady-state offset above include it at
-every corner, 0.145 to 0.200 mV against the calibration budget's 0.10 to 0.12 mV. At tt the
-model's fine step is 0.171 mV for both comparators, against 0.157 mV (A) and 0.162 mV (B) from
-the hold bench at the calibrated point (hold at tt, nominal sample, 2026-12-24 17:11 UTC, commit
-a1899da), 6 to 9 % higher. The model's gain comes from small-signal transconductances at the
-held point, 0.135 at tt, where the hold bench measures 0.123 and 0.127 from the forced updates.
-The held point also reads no offset on the symmetric extracted core, where the hold bench's raw
-search finds 0.77 mV, so the model starts each loop from 0 mV. Every model run is started from
-reset, and an offset of a few millivolts is gone within the 80 coarse updates.
-
-The converter bench converts its own levels in the model as well. It runs its own top-plate run
-and a gain run (about 3 s of CPU at tt), refers the steps of its calibration pre-run to the input
-and converts the two warm-up levels and the eight DC levels from reset with an otherwise ideal
-model. The calibrated offsets stand at zero, because the pre-run's 100 updates leave each
-comparator within about one fine step of balance, and reading them would take a threshold search
-on the core. At tt (2026-12-24, 17:25 to 17:30 UTC, commit bc2088d, 310.6 s of user CPU in all)
-the model gave codes 33, 170, 307, 443, 580, 717, 853 and 990 against the transistors' 33, 170,
-306, 443, 580, 717, 853 and 989, so `model_agreement_lsb` is 1, at the row's limit. The other
-corners of the converter bench have not been run with the model.
-
-The planted fault `tests/faults/cdac_top_wire_unit.patch` types the cdac's top-plate wire load as
-20p in place of 20f. The model bench then reads an attenuation of 0.1767, 10729 of the 12288
-conversions of the -1 dBFS tone saturate, and `sndr_db` falls to 8.40 dB at tt against 60.19 dB
-on the clean copy (`signoff sim ... model --corner tt` on a patched copy of commit 22823c0,
-2026-12-24 17:31:57 UTC, 36.3 s of user CPU). Its `[[fault]]` entry reruns row `sndr` at every
-corner.
-
 ## Results
 
-Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a
-fresh clone of commit 5f81fe8, started on 2026-12-24 at 15:34 UTC. The converter's benches
-simulate the extracted comparator core and the schematics of the other blocks. The run's table
-is left in `build/signoff/scola/spec/table.md`, and `make check` prints it. Its verdict was
-SIGNOFF OPEN, with only the items of `signoff/pending` failing.
+The datasheet (doc/datasheet.rst) gives every row of the specification and of the project's own
+configuration with its limit, worst value, corner and source, from CI_RUN. It also gives the
+model's figures at each corner, the routed controller's timing and area, power, the calibration's
+start-up and tracking, the plots and what is not yet verified. Its verdict was SIGNOFF OPEN, with
+only the items of `signoff/pending` failing.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| convert_tt, code error of eight DC levels | at most 2 LSB | 0.679 LSB | tt | extracted core, other blocks schematic |
-| convert, the same at every corner | at most 2 LSB | 0.679 LSB | tt | extracted core, other blocks schematic |
-| gain_error (reported) | none | 1.554 to 2.388 % | every corner | extracted core, other blocks schematic |
-| saturated_updates, pump pulses after code 0 or 1023 | at most 0 | 0 | every corner | extracted core, other blocks schematic |
-| residual_offset, 10 samples | at most 0.5 mV | 0.271 mV | ss_hot, sample 10 | extracted core |
-| offset_difference, 10 samples | at most 0.7 mV | 0.250 mV | tt, sample 3 | extracted core |
-| offset_difference_stretch | at most 0.4 mV | 0.250 mV (stretch) | tt, sample 3 | extracted core |
-| offset_before_cal (reported) | none | 1.72 to 12.06 mV | every corner | extracted core |
-| raw_offset_sigma_a and _b, 10 samples | at most 7 mV | 5.11 mV (A) and 6.46 mV (B) | ss_cold | extracted core |
-| raw_resolution, bracket of each raw offset | at most 1 mV | 0.097 mV | ff_cold, sample 10 | extracted core |
-| cal_inject_pos and cal_inject_neg, +-22 mV | at most 0.5 mV | 0.146 and 0.146 mV | ss_hot and ss_cold | extracted core |
-| cal_droop | at most 0.025 mV | 0.0001 mV | ff_hot, sample 9 | extracted core |
-| cal_reach, estimated from the steps | at least 35 mV | 53.5 mV | ss_hot, sample 5 | extracted core |
-| comparator_noise, from .noise | at most 0.6 mV | 0.293 mV | ss_hot | extracted core |
-| decision_time, 0.5 LSB input | at most 4 ns | 3.80 ns | ss_cold | extracted core (cmp_core.toml) |
-| top_parasitic, the heavier plate | at most 100 fF | 99.12 fF (top_p) | ss_hot | extracted core, other blocks schematic |
-| sampler_sfdr | at least 68 dB | 91.89 dB | ff_hot | schematic, real DAC drivers |
-| sampler_stress | at most 1.95 V | 1.929 V | ff_cold | schematic, real DAC drivers |
-| switch_ron | at most 100 ohm | 80.1 ohm | ss_hot | schematic |
-| dac_settle | at most 4 ns | 3.60 ns | ss_cold | schematic |
-| short_ron | at most 900 ohm | 500 ohm | ss_cold | schematic |
-| short_residue, firings that reach a pump | at most 0.05 mV | 0.023 mV | ss_cold | extracted core, other blocks schematic |
-| short_kick, firings that reach a pump | at most 0.2 mV | 0.191 mV | ss_cold | extracted core, other blocks schematic |
-| loop_updates and loop_progress | 0 and at most 50 % | 0 and 39.9 % | ss_cold | extracted core, other blocks schematic |
-| power | at most 600 uW | 226.7 uW | tt | transistors, synthesised controller as kit cells |
-| logic_bench and logic_reset | 0 and 0 | 0 and 0 | | Verilator and Icarus |
-| sndr, model_steady_state, model_agreement | | not in this run | | see Model for the bench runs |
-| logic_setup_slack, logic_hold_slack, logic_routing | | not measured | | the controller is not routed |
+The model (`scola/model.py`) converts a sequence of inputs as the transistors and the controller
+do, with parameters that its bench takes from short block runs at each corner, and gives the SNDR
+near Nyquist. `convert(parameters, levels)` returns each conversion's code, which comparator was
+X, whether a pump moved and with which step, and both offsets, and `Parameters.ideal()` gives a
+converter with no noise, mismatch or distortion. The controller's bench converts 260 inputs of
+the model in Verilator and checks every code and pump update against it (`scola/model_vectors.py`).
 
-The raw offsets are found by a successive-approximation search of the hold bench's input, driven
-by each comparator's own decisions. Each is read to its bracket, the gap between the largest input
-that decided low and the smallest that decided high, 0.008 to 0.097 mV in the run above. The
-residual offset is still read on the residual ramp's grid of 0.042 mV. Its worst value was
-0.188 mV (tt, sample 2) in the CI run before the raw search, and is 0.271 mV (ss_hot, sample 10)
-now. The search changes only the input of the 40 cycles before the updates, but a sign-sign loop
-ends within one fine step of its balance on either side, so a small change before the updates can
-move a residual by up to a step. That is the likely cause, which was not traced further.
+Four faults are planted, each a patch that signoff applies to a copy of the project:
 
-The calibration reaches five times the 7 mV raw offset sigma at every corner: `make reach` (hold
-with +-35 mV injected, 2026-12-24 07:48 to 08:01 UTC, the design of commit 8b89093) cancelled
-every case to residuals of 0.021 to 0.188 mV. The fine step of the pump, 0.102 to 0.182 mV at the
-input with +-22 mV injected in the CI run above, stays in the open items until the model shows its
-effect.
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/layout_missing_lvtn.patch | lvt devices drawn without their lvtn layer | LVS of the core |
+| tests/faults/cdac_top_wire_unit.patch | the array's top-plate wire load typed as 20p for 20f | row sndr (model) |
+| tests/faults/short_nmos_width.patch | the short's NMOS typed as 2.8 um for 28 um | row short_ron |
+| tests/faults/logic_no_alternation.patch | comparators X and Y that never swap | row logic_bench |
 
 ### CPU time
 
@@ -295,13 +182,13 @@ benches at a time as the machine has cores and prints the user and system CPU ti
 `signoff run`.
 
 `make flow` places and routes the controller with the kit's stock OpenROAD flow scripts (under
-`$FLOW_HOME`, with OpenROAD on the path) on sky130hd at 65 MHz, timed and repaired at the slow
-(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate, and writes everything
+`$FLOW_HOME`, with OpenROAD on the path) on sky130hd at 65 MHz, timed and repaired at three Liberty
+corners with a 5 % derate (ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95), and writes everything
 under build/flow. The flow bench runs it and prints the worst setup and hold slack and the
 violations left by detailed routing. `make flow-delays` then writes flow/delays.toml, the routed
-clock-to-output delays at tt, ss and ff that the convert and loop decks give the controller's
-outputs. The slow Liberty is at 1.60 V and 100 C, so its slack is pessimistic in supply and
-optimistic in temperature against the analog corners' 1.71 V and 125 C.
+clock-to-output delays at each analog corner's nearest Liberty, which the convert and loop decks
+give the controller's outputs. `make plots` runs the model at ss_hot and the hold bench at tt with
++22 mV injected, and draws the datasheet's plots into doc/.
 
 Four longer runs stay out of CI, and their results are written down. `make crossings` runs each
 block's shortest bench at the corners that the specification's ranges allow beyond the five
@@ -317,8 +204,9 @@ any 1.8 V device. Its result stands in the open items (Design failures, Switchin
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Verilator, Yosys with read_slang, Icarus Verilog,
-Python 3 with numpy, pytest and gdstk (requirements.txt), Magic, Netgen and KLayout, GNU make and
-g++, and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges
+Python 3 with numpy, pytest, gdstk and matplotlib (requirements.txt), Magic, Netgen and KLayout,
+GNU make and g++, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A PDK
+under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges
 every row of the specification and the project's own rows in `signoff/scola.toml` and
 `signoff/cmp_core.toml`. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
@@ -330,6 +218,7 @@ The documents in doc/ are:
 
 | Document | Contents |
 |---|---|
+| Datasheet | the user guide: pins, timing, calibration, every figure with its source, area, power |
 | Design review | faults found in the plan, their fixes and the runs that cover them |
 | Design failures | design failures met on the way, with cause and fix |
 | Corner crossings | block benches at the crossings beyond the locked corners (generated) |
