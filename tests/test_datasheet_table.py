@@ -23,6 +23,12 @@ def test_worst_follows_the_bound_in_either_order(entries):
     assert worst(REPORTED, entries) == (0.3, "2 runs", 0.5)
 
 
+def test_tie_names_the_first_run():
+    entries = [("tt", 0.5, "x"), ("ss_hot", 0.5, "x"), ("ff_cold", 0.1, "x"), ("ss_cold", 0.1, "x")]
+    assert worst(MAX_ROW, entries)[:2] == (0.5, "tt")
+    assert worst(MIN_ROW, entries)[:2] == (0.1, "ff_cold")
+
+
 def test_row_without_values_fails():
     with pytest.raises(ValueError):
         worst(MAX_ROW, [])

@@ -50,12 +50,14 @@ def worst(row, entries):
     """
     if not entries:
         raise ValueError(f"row {row['name']} has no value")
-    ordered = sorted(entries, key=lambda entry: entry[1])
+    # max and min keep the first of equal values, so a tie names the run listed first
+    highest = max(entries, key=lambda entry: entry[1])
+    lowest = min(entries, key=lambda entry: entry[1])
     if "max" in row and "min" not in row:
-        return ordered[-1][1], ordered[-1][0], None
+        return highest[1], highest[0], None
     if "min" in row and "max" not in row:
-        return ordered[0][1], ordered[0][0], None
-    return ordered[0][1], f"{len(entries)} runs", ordered[-1][1]
+        return lowest[1], lowest[0], None
+    return lowest[1], f"{len(entries)} runs", highest[1]
 
 
 def limit_text(row):
@@ -67,6 +69,10 @@ def limit_text(row):
         parts.append(f"at most {row['max']:g} {unit}".strip())
     text = " and ".join(parts) if parts else "reported"
     return text + (" (stretch)" if row.get("stretch") else "")
+
+
+# Blocks simulated from their schematics beside the drawn core
+OTHER_CELLS = ("bootstrap_switch", "cdac", "dac_driver", "cal_short", "clock_driver")
 
 
 def benches_of(config):
@@ -86,8 +92,8 @@ def source_text(row, bench):
         return "model against transistors" if "transistor" in tail else "model"
     if "deck" in bench:
         text = Path(bench["deck"]).read_text()
-        whole = "scola_analog" in text
-        core = whole or "cmp_core" in text
+        whole = "scola_analog" in text or any(name in text for name in OTHER_CELLS)
+        core = "scola_analog" in text or "cmp_core" in text
     elif "cell" in bench:
         cells = bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]]
         core = "cmp_core" in cells

@@ -108,7 +108,8 @@ that includes the core simulates its extracted layout.
 ## Results
 
 The datasheet (doc/datasheet.rst) gives every row of the specification and of the project's own
-configuration with its limit, worst value, corner and source, from CI_RUN. It also gives the
+configuration with its limit, worst value, corner and source, from the CI run of 2026-12-24
+19:23 UTC at commit ac7e5d8. It also gives the
 model's figures at each corner, the routed controller's timing and area, power, the calibration's
 start-up and tracking, the plots and what is not yet verified. Its verdict was SIGNOFF OPEN, with
 only the items of `signoff/pending` failing.
@@ -132,36 +133,36 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 ### CPU time
 
 Each `signoff run` is timed by `make check` and runs as many benches at a time as the machine has
-cores. In the CI run above, on eight cores, `signoff/cmp_core.toml` used 76 s of user CPU, and
-`signoff/scola.toml` 13055 s of user and 73 s of system CPU (1966 s wall), 218.9 minutes of user
-CPU in all against the 170 minutes that a 2-core CI machine allows. The open items hold the
-excess. The runs of each bench, summed from their run folders' file times:
+cores. In the CI run of 2026-12-24 19:23 UTC at commit ac7e5d8, on eight cores,
+`signoff/cmp_core.toml` used 60 s of user CPU, and `signoff/scola.toml` 15987 s of user and
+120 s of system CPU (2410 s wall), 267.5 minutes of user CPU in all against the 170 minutes that a
+2-core CI machine allows. `.ci/run` took 41 minutes of wall time. The open items hold the excess.
+The runs of each bench, summed from their run folders' file times:
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| hold | 60 | 9109 |
-| convert | 5 | 1649 |
-| sampler | 5 | 860 |
-| loop | 2 | 858 |
-| sampler_stress | 5 | 327 |
-| power | 1 | 174 |
-| switch_ron, driver_settle, short, top_load, logic, noise, cdac_units | 25 | 168 |
+| hold | 60 | 10732 |
+| convert | 5 | 1875 |
+| sampler | 5 | 1122 |
+| loop | 2 | 785 |
+| sampler_stress | 5 | 375 |
+| flow | 1 | 335 (372 s of user CPU on two threads) |
+| model | 5 | 222 |
+| power | 1 | 216 |
+| driver_settle, logic, switch_ron, short, top_load, noise, cdac_units | 25 | 191 |
 | core_decision (cmp_core.toml) | 5 | 61 |
 
-The best figure, 180.2 minutes, came from an earlier session's CI run at four runs at a time
-(commit 066727d). The two do not compare, because the same benches run slower on this session's
-machine, even one at a time. The loop bench at tt used 404 s of user CPU alone here (2026-12-24
-16:17 UTC), against
-437 s in the CI run above and about 322 s a run in the run of commit 066727d. Eight runs at a
-time cost each run about 8 % (loop) to 20 % (convert) more CPU than one run alone here. The
-changes since commit 3ca6d01 were timed on this machine bench by bench. The convert bench at tt
-used 262.5 s alone at commit 3ca6d01 and 289.7 s at commit 5f81fe8 (16:12 and 16:23 UTC), 27 s more for
-the second warm-up conversion, about 136 s over the five corners or 1 % of the run. The raw search
-left the hold runs' time as it was (three pairs of runs at tt and ss_cold, -6 % to +1 %).
+The planted faults took 121 s of wall time more, the model's fault rerunning the model at five
+corners. The model, its fault and the flow together add about 13 minutes of CPU. The hold deck
+did not change since the CI run of 2026-12-24 15:34 UTC at commit 5f81fe8, where its 60 runs took
+9109 s and the whole run 218.9 minutes; here they took 18 % longer, while the flow's two threads
+and more benches shared the eight cores, which was not traced further. The best figure, 180.2
+minutes, came from an earlier session's CI run at four runs at a time (commit 066727d) on a
+faster machine.
 
-The hold runs take about 150 s each here. Their 400 update cycles hold four fifths of the solver's
-points, because every pump pulse needs about 40 steps of its own (Design failures, Hold on the
-extracted core over the CI time budget).
+The hold runs take about 150 to 180 s each here. Their 400 update cycles hold four fifths of the
+solver's points, because every pump pulse needs about 40 steps of its own (Design failures, Hold
+on the extracted core over the CI time budget).
 
 ## Getting started
 
