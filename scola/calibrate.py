@@ -111,18 +111,27 @@ def calibrate(run_dir, header, netlist, vdd, vcm):
     return state
 
 
+def update_readings(time, vectors, side, first, updates):
+    """Instants, calp and caln of one comparator before each update and after the last.
+
+    Each is read in the middle of the comparator's reset cycle, half a cycle before
+    its firing, because every firing kicks the nodes by about 1 mV.
+    """
+    instants = first - 0.5 * PERIOD + 2 * PERIOD * np.arange(updates + 1)
+    if instants[-1] > time[-1]:
+        raise ValueError("the run ends before its last update")
+    return (instants, np.interp(instants, time, vectors[f"calp_{side}"]),
+            np.interp(instants, time, vectors[f"caln_{side}"]))
+
+
 def update_steps(path, updates=UPDATES):
     """Change of calp - caln at each update of A and B in the calibration run, in volts.
 
-    Each difference is read in the middle of its comparator's reset cycle, before
-    each update and after the last. The first COARSE_UPDATES are coarse steps.
+    The first COARSE_UPDATES are coarse steps.
     """
     time, vectors = read_wrdata(path, NODES)
     steps = {}
     for side, first in (("a", RESET_CYCLES * PERIOD), ("b", (RESET_CYCLES + 1) * PERIOD)):
-        instants = first - 0.5 * PERIOD + 2 * PERIOD * np.arange(updates + 1)
-        if instants[-1] > time[-1]:
-            raise ValueError("the calibration run ends before its last update")
-        difference = vectors[f"calp_{side}"] - vectors[f"caln_{side}"]
-        steps[side] = np.diff(np.interp(instants, time, difference))
+        _, positive, negative = update_readings(time, vectors, side, first, updates)
+        steps[side] = np.diff(positive - negative)
     return steps

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scola.calibrate import core_sources
+from scola.calibrate import NODES, core_sources, update_readings
 from scola.kit import run_ngspice
 from scola.waveforms import read_wrdata
 
@@ -662,14 +662,13 @@ def pump_deck(header, netlist, vdd, vcm, vref, coarse, fine, hold_cycles, input_
         "",
     ]
     lines += core_sources(vdd, first_a, updates, coarse)
-    nodes = ["calp_a", "caln_a", "calp_b", "caln_b"]
-    saved = " ".join(f"v(xcore.{node})" for node in nodes)
+    saved = " ".join(f"v(xcore.{node})" for node in NODES)
     lines += [
         "",
         "xcore top_p top_n clk_a clk_b pump_a pump_b coarse_a coarse_b rst_n cmp_a cmp_b vref avdd 0 cmp_core",
         "",
         "* calibration nodes start at the reset level",
-        ".ic " + " ".join(f"v(xcore.{node})={vref}" for node in nodes),
+        ".ic " + " ".join(f"v(xcore.{node})={vref}" for node in NODES),
         "",
         ".options reltol=1e-4 klu",
         ".control",
@@ -696,15 +695,13 @@ def pump_parameters(path, vdd, coarse, fine, hold_cycles, gain):
     # Each firing kicks the nodes by about 1 mV, so every reading must fall in a reset cycle
     if hold_cycles % 2:
         raise ValueError(f"a hold of {hold_cycles} cycles ends in a firing cycle")
-    time, vectors = read_wrdata(path, ["calp_a", "caln_a", "calp_b", "caln_b"])
+    time, vectors = read_wrdata(path, NODES)
     result = {}
     for side, first in (("a", 2 * PERIOD), ("b", 3 * PERIOD)):
-        instants = first - 0.5 * PERIOD + 2 * PERIOD * np.arange(coarse + fine + 1)
+        instants, positive, negative = update_readings(time, vectors, side, first, coarse + fine)
         end = instants[-1] + hold_cycles * PERIOD
         if end > time[-1]:
             raise ValueError("the pump run ends inside the hold")
-        positive = np.interp(instants, time, vectors[f"calp_{side}"])
-        negative = np.interp(instants, time, vectors[f"caln_{side}"])
         difference = np.diff(positive - negative)
         if not np.all(difference < 0):
             raise ValueError(f"comparator {side.upper()}: an update on a high decision did not lower "
