@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from scola.model import CODES, Parameters, linearity  # noqa: E402
-from scola.offset import COARSE, FINE, HOLD, NAMES, RESIDUAL, analyse, firings  # noqa: E402
+from scola.offset import COARSE, FINE, NAMES, RESIDUAL, analyse, firings  # noqa: E402
 from scola.waveforms import read_wrdata  # noqa: E402
 
 WIDTH_IN = 6.0
@@ -37,8 +37,7 @@ def convergence(time, vectors, side):
     balance = float(np.mean(rows["cal_before"][rows["phase"] == RESIDUAL]))
     after = rows["cal_after"][updating]
     offset = result["residual"] + result["gain"] * (after - balance)
-    held = rows["phase"] == HOLD
-    return np.arange(1, len(after) + 1), 1e3 * offset, result, int(np.count_nonzero(held))
+    return np.arange(1, len(after) + 1), 1e3 * offset, result
 
 
 def plot_calibration(hold_file, out, label):
@@ -47,7 +46,7 @@ def plot_calibration(hold_file, out, label):
     time, vectors = read_wrdata(hold_file, NAMES)
     figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
     for side, colour in (("a", "tab:blue"), ("b", "tab:orange")):
-        updates, offset, result, _ = convergence(time, vectors, side)
+        updates, offset, result = convergence(time, vectors, side)
         axes.plot(updates, offset, color=colour, lw=1.0, label=f"comparator {side.upper()}")
         axes.plot([0], [1e3 * result["raw"]], "o", color=colour, ms=4)
     axes.axvline(80.5, color="grey", lw=0.6, ls="--")
