@@ -116,7 +116,10 @@ xlb1n lb cmp_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * 0.0001 mV at tt and ss_cold in about two thirds of the time.
 * The steps are left to the truncation error up to 5 ns, and the file holds
 * the solver's own points, because interp with a step ceiling writes garbage.
-.options method=trap klu reltol=1e-4
+* A truncation tolerance of 20 in place of 7 moved the raw offsets by 0.1 mV
+* or less in ten comparators at tt, ss_hot, ss_cold and ff_hot, well inside
+* the comparator's 0.3 mV of noise, in about 27 % less time.
+.options method=trap klu reltol=1e-4 trtol=20
 .save v(phase) v(ip1) v(ip2) v(in1) v(in2) v(clk_a) v(clk_b) v(cmp_a) v(cmp_b)
 + v(xcore.calp_a) v(xcore.caln_a) v(xcore.calp_b) v(xcore.caln_b)
 

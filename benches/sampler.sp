@@ -58,7 +58,9 @@ xdrive_n low low low low low low low low low high high high high high high high 
 .include circuits/cmp_core.spice
 xcmp top_p top_n clk_a clk_b pump_a pump_b coarse_a coarse_b low cmp_a cmp_b vref avdd vss cmp_core
 
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear klu
+* reltol=1e-4 reads the SFDR within 0.3 dB of 1e-5 at tt and ff_hot (96.9 and
+* 92.2 dB) in 37 % less time.
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear klu
 
 .control
 set num_threads=1

@@ -19,6 +19,37 @@ xp out in dvdd dvdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clock_inverter
 
+* Comparator clock pair
+* Each comparator's clock is its input gated low by the other's, so that the
+* rising clock of one and the falling clock of the other leave together
+* however the controller's rise and fall delays differ. The calibrating
+* firing's kick on the shorted plates is smallest with the falling clock
+* 10 to 25 ps behind the rising one. The NAND's weak pull-up and wide stack
+* set that at the routed delays of every corner. The output stage is the
+* plain buffer's, so the 100 ps edges into the tails stay.
+.subckt clock_pair clk_a_i clk_b_i clk_a clk_b dvdd vss
+xnap clk_a_n clk_a_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnan clk_a_n clk_a_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnbp clk_b_n clk_b_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnbn clk_b_n clk_b_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gates
+xgap1 gate_a clk_a_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgap2 gate_a clk_b_n dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgan1 gate_a clk_a_i stack_a vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xgan2 stack_a clk_b_n vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xgbp1 gate_b clk_b_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgbp2 gate_b clk_a_n dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgbn1 gate_b clk_b_i stack_b vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xgbn2 stack_b clk_a_n vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+* outputs
+xoap clk_a gate_a dvdd dvdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xoan clk_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xobp clk_b gate_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xobn clk_b gate_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends clock_pair
+
 .subckt clock_driver sample_i short_i clk_a_i clk_b_i pump_a_i pump_b_i coarse_a_i coarse_b_i
 + sample sample_n short short_n clk_a clk_b pump_a pump_b coarse_a coarse_b dvdd vss
 
@@ -37,8 +68,7 @@ cw_short short vss 10f
 cw_short_n short_n vss 10f
 
 * comparator clocks, 100 ps edges into both tails and the reset devices
-xclk_a clk_a_i clk_a dvdd vss clock_buffer wn=2.5 wp=5
-xclk_b clk_b_i clk_b dvdd vss clock_buffer wn=2.5 wp=5
+xclk clk_a_i clk_b_i clk_a clk_b dvdd vss clock_pair
 cw_clk_a clk_a vss 15f
 cw_clk_b clk_b vss 15f
 

@@ -353,8 +353,23 @@ Calibrating kick with unequal comparator clock edges
    0.302 mV). The near-full-scale kick of Design review R6-1 is the same effect. The fix needs the
    comparator clocks to reach the core with matched edges whatever the controller's skew (for
    example the comparator clocks made as true and complement in the clock driver), or the
-   calibrating firing isolated from the code on the bottom plates. Neither is built, and
-   short_residue and short_kick stand in the open items.
+   calibrating firing isolated from the code on the bottom plates. The clock pair of the next
+   note is the fix.
+
+Comparator clocks gated by each other
+   Each comparator clock in the clock driver is now its controller input gated low by the other
+   comparator's input, so X's rising and Y's falling clock leave from the later of the two
+   controller edges, whatever their rise and fall delays. With plain gates the edges met within
+   0.1 ps in the converter deck at ss_cold, and the calibrating firing read 0.037 mV of residue and
+   a mean kick of 0.204 mV, still over 0.2 mV (convert at ss_cold, 2026-12-24 22:45 UTC, the tree
+   of commit f3caaed with the pair). The kick is smallest with Y's clock falling a little after
+   X's rises, and the gate's n-channel stack sets that lag: at 0.64, 0.84, 1.1, 1.5 and 2.2 um
+   the lag was -33, 0, +23, +40 and +60 ps, the residue 0.061, 0.037, 0.025, 0.050 and 0.082 mV,
+   and the kick 0.237, 0.204, 0.189, 0.178 and 0.171 mV (same deck and tree, 22:40 to 22:55 UTC).
+   1.1 um gives the smallest residue with the kick inside its row, and a lag of 7 to 20 ps over
+   the five corners' routed delays in a deck of the pair alone. The rising clock now waits for the
+   other comparator's falling input, which adds 0.01 ns to the driver delay in the controller's
+   input budget (tools/clock_delay.py, release_ns, 0.180 ns at ss_cold).
 
 Controller timed hot only at its slow supply
    The flow's slow corner was ss_100C_1v60 alone, on the belief that hot is slower. At 1.60 V the

@@ -11,11 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scola.kit import CORNERS, corner_header, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MEASURE = re.compile(r"^(rise_ns|fall_ns)\s*=\s*([-+0-9.eE]+)", re.M)
+MEASURE = re.compile(r"^(rise_ns|fall_ns|release_ns)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def deck(corner):
-    """Clock driver with comparator A on clk_a, driven by one 100 ps pulse."""
+    """Clock driver with a comparator on each clock: one firing of A alone, then one released by B."""
     half = CORNERS[corner][1] / 2
     lines = [
         "SCOLA clock driver delay, controller clk_a to the comparator's clock",
@@ -29,22 +29,26 @@ def deck(corner):
         "vrf vref 0 {vref}",
         "vlow low 0 0",
         "",
-        "* one firing from the controller",
-        "vclk clk_a_i 0 pulse(0 {vdd} 1n 0.1n 0.1n 7.6n 40n)",
+        "* A fires alone at 1 ns, then at 21 ns while B's clock falls 0.2 ns late",
+        "vclka clk_a_i 0 pulse(0 {vdd} 1n 0.1n 0.1n 7.6n 20n 2)",
+        "vclkb clk_b_i 0 pwl(0 0 11n 0 11.1n {vdd} 21.2n {vdd} 21.3n 0)",
         "",
-        "xdriver low low clk_a_i low low low low low",
+        "xdriver low low clk_a_i clk_b_i low low low low",
         "+ sample sample_n short short_n clk_a clk_b pump_a pump_b coarse_a coarse_b dvdd 0 clock_driver",
-        "xcmp cm cm vref vref clk_a outp outn dvdd 0 comparator",
+        "xcmpa cm cm vref vref clk_a outp_a outn_a dvdd 0 comparator",
+        "xcmpb cm cm vref vref clk_b outp_b outn_b dvdd 0 comparator",
         "",
         ".options reltol=1e-4",
         ".control",
         "set num_threads=1",
-        "tran 2p 20n",
+        "tran 2p 32n",
         f"meas tran rise_ns trig v(clk_a_i) val={half} rise=1 targ v(clk_a) val={half} rise=1",
         f"meas tran fall_ns trig v(clk_a_i) val={half} fall=1 targ v(clk_a) val={half} fall=1",
+        f"meas tran release_ns trig v(clk_b_i) val={half} fall=1 targ v(clk_a) val={half} rise=2",
         "let rise_ns = rise_ns * 1e9",
         "let fall_ns = fall_ns * 1e9",
-        "print rise_ns fall_ns",
+        "let release_ns = release_ns * 1e9",
+        "print rise_ns fall_ns release_ns",
         ".endc",
         ".end",
     ]
@@ -67,10 +71,10 @@ def main():
 
     # Read both edges
     found = dict(MEASURE.findall(text))
-    if set(found) != {"rise_ns", "fall_ns"}:
+    if set(found) != {"rise_ns", "fall_ns", "release_ns"}:
         print(f"clock_delay: no delay measured, see {out / 'clock_delay.log'}", file=sys.stderr)
         return 1
-    for name in ("rise_ns", "fall_ns"):
+    for name in ("rise_ns", "fall_ns", "release_ns"):
         print(f"{name} = {float(found[name]):.4f}")
     return 0
 
