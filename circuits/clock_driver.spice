@@ -24,9 +24,9 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 * rising clock of one and the falling clock of the other leave together
 * however the controller's rise and fall delays differ. The calibrating
 * firing's kick on the shorted plates is smallest with the falling clock
-* 10 to 25 ps behind the rising one. The NAND's weak pull-up and wide stack
-* set that at the routed delays of every corner. The output stage is the
-* plain buffer's, so the 100 ps edges into the tails stay.
+* about 20 ps behind the rising one. The NAND's weak pull-up and its stack
+* set 19 to 38 ps at the routed delays of every corner. The output stage is
+* the plain buffer's, so the 100 ps edges into the tails stay.
 .subckt clock_pair clk_a_i clk_b_i clk_a clk_b dvdd vss
 xnap clk_a_n clk_a_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnan clk_a_n clk_a_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -36,12 +36,20 @@ xnbn clk_b_n clk_b_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * gates
 xgap1 gate_a clk_a_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgap2 gate_a clk_b_n dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgan1 gate_a clk_a_i stack_a vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xgan2 stack_a clk_b_n vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xgan1 gate_a clk_a_i stack_a vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xgan2 stack_a clk_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 xgbp1 gate_b clk_b_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgbp2 gate_b clk_a_n dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgbn1 gate_b clk_b_i stack_b vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xgbn2 stack_b clk_a_n vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xgbn1 gate_b clk_b_i stack_b vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xgbn2 stack_b clk_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+
+* stack loads
+* Both stack devices turn off together at a handover, and their gates' 100 ps
+* falling edges kicked the floating node between them 0.3 V below vss at
+* ff_cold (2.19 V across the upper device). About 35 fF of p-channel gate,
+* inverted at every level the node takes, holds the kick to 0.04 V.
+xcsa dvdd stack_a dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcsb dvdd stack_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * outputs
 xoap clk_a gate_a dvdd dvdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -366,10 +366,14 @@ Comparator clocks gated by each other
    X's rises, and the gate's n-channel stack sets that lag: at 0.64, 0.84, 1.1, 1.5 and 2.2 um
    the lag was -33, 0, +23, +40 and +60 ps, the residue 0.061, 0.037, 0.025, 0.050 and 0.082 mV,
    and the kick 0.237, 0.204, 0.189, 0.178 and 0.171 mV (same deck and tree, 22:40 to 22:55 UTC).
-   1.1 um gives the smallest residue with the kick inside its row, and a lag of 7 to 20 ps over
-   the five corners' routed delays in a deck of the pair alone. The rising clock now waits for the
-   other comparator's falling input, which adds 0.01 ns to the driver delay in the controller's
-   input budget (tools/clock_delay.py, release_ns, 0.180 ns at ss_cold).
+   The 1.1 um stack then put 2.19 V across its upper device at ff_cold with every clock running
+   (make switching-stress, 23:14 UTC), because both stack devices turn off together at a handover
+   and their gates' edges kicked the node between them 0.3 V below vss. A 35 fF p-channel load on
+   that node holds the kick to 0.04 V, and with it a 0.75 um stack gives a lag of 32 ps, a
+   residue of 0.025 mV and a kick of 0.182 mV (convert at ss_cold, 23:27 UTC), and the switching
+   run's worst device is again the core's at 2.047 V (23:27 UTC). The rising clock that waits for
+   the other comparator's falling input takes 0.161 ns at ss_cold (tools/clock_delay.py,
+   release_ns), inside the 0.17 ns that the controller's input budget allows for the driver.
 
 Controller timed hot only at its slow supply
    The flow's slow corner was ss_100C_1v60 alone, on the belief that hot is slower. At 1.60 V the
