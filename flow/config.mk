@@ -19,7 +19,10 @@ export ABC_CLOCK_PERIOD_IN_PS = 15380
 export BUFFER_PORTS_ARGS = -inputs
 
 # Floorplan
-export CORE_UTILIZATION = 35
+# The die is fixed at the size that 35 % utilization gave the first routed controller, so that the
+# datasheet's area holds and the pins keep clear of the power grid at the die's edge.
+export DIE_AREA = 0 0 92.99 92.99
+export CORE_AREA = 1.38 2.72 91.54 89.76
 export PLACE_DENSITY = 0.6
 
 # Time and repair at the slow corner, hot and cold, and the fast corner
@@ -35,4 +38,9 @@ export SETUP_SLACK_MARGIN = 0.2
 # Repair after the tree, with the port delays read again against the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# Build the tree without a wide-spacing rule
+# The tree is collapsed onto its root after it is built (post_cts.tcl), and the root net's rule then
+# reaches every register's clock pin, where the detailed router could not clear its spacing.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
 export SCOLA_SDC = $(SDC_FILE)

@@ -57,6 +57,10 @@ module sar_logic (
   // Rising-edge state
   logic       late;
   logic       active;
+  logic [7:0] bit_open;
+  logic       select_a;
+  logic       calibrate_a;
+  logic       calibrate_b;
   logic [8:0] up;
   logic       last_decision;
 
@@ -71,6 +75,10 @@ module sar_logic (
       active <= 1'b0;
       valid  <= 1'b0;
       data   <= '0;
+      bit_open    <= '0;
+      select_a    <= 1'b0;
+      calibrate_a <= 1'b0;
+      calibrate_b <= 1'b0;
     end else begin
       cycle  <= next_cycle;
       odd    <= next_odd;
@@ -81,6 +89,14 @@ module sar_logic (
       valid  <= next_cycle == LAST_CYCLE;
       if (next_cycle == LAST_CYCLE)
         data <= {up, last_decision};
+
+      for (int i = 0; i < 8; i++)
+        bit_open[i] <= next_cycle >= 4'(10 - i);
+
+      // A fires in the even cycles of an even conversion and in the odd cycles of an odd one
+      select_a    <= next_cycle[0] == next_odd;
+      calibrate_a <= next_cycle == LAST_CYCLE && !next_odd;
+      calibrate_b <= next_cycle == LAST_CYCLE && next_odd;
     end
   end
 
@@ -96,6 +112,13 @@ module sar_logic (
   // Count calibration updates
   logic [6:0] updates_a;
   logic [6:0] updates_b;
+  logic       fine_a;
+  logic       fine_b;
+
+  // Store the flags inverted, because the kit's set flip-flops are about 0.5 ns slower than its reset
+  // flip-flops at ss_n40C_1v60.
+  assign coarse_a = !fine_a;
+  assign coarse_b = !fine_b;
 
   // Count each update as its calibrating firing starts, so that coarse never moves while a pump pulse is high.
   // A skipped update does not count, so that the coarse window still holds 80 coarse steps.
@@ -103,17 +126,17 @@ module sar_logic (
     if (!reset_n) begin
       updates_a <= '0;
       updates_b <= '0;
-      coarse_a  <= 1'b1;
-      coarse_b  <= 1'b1;
+      fine_a    <= 1'b0;
+      fine_b    <= 1'b0;
     end else if (next_cycle == LAST_CYCLE && !saturated) begin
       if (!odd) begin
         if (updates_a == COARSE_UPDATES)
-          coarse_a <= 1'b0;
+          fine_a <= 1'b1;
         else
           updates_a <= updates_a + 7'd1;
       end else begin
         if (updates_b == COARSE_UPDATES)
-          coarse_b <= 1'b0;
+          fine_b <= 1'b1;
         else
           updates_b <= updates_b + 7'd1;
       end
@@ -124,32 +147,45 @@ module sar_logic (
   logic       decision;
   logic [8:0] down;
   logic       short_set;
-  logic       pump_set;
+  logic       pump_set_a;
+  logic       pump_set_b;
+  logic [8:0] take;
+  logic [8:0] take_a;
+  logic [8:0] take_b;
+  logic [8:0] keep;
 
-  assign decision = clk_a ? cmp_a : cmp_b;
+  // Select the comparator from its own register, so that clk_a and clk_b each drive their port alone
+  assign decision = select_a ? cmp_a : cmp_b;
+
+  // Decode the capture before the decisions arrive
+  // The decisions come late in the cycle, so each capture is a sum of products in which cmp_a and
+  // cmp_b pass one gate. A register that is neither taken nor cleared in cycle 0 keeps its value.
+  always_comb begin
+    for (int i = 0; i < 9; i++) begin
+      take[i]   = cycle == 4'(10 - i);
+      take_a[i] = take[i] && select_a;
+      take_b[i] = take[i] && !select_a;
+      keep[i]   = !take[i] && active;
+    end
+  end
 
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
       sample        <= 1'b0;
       short_set     <= 1'b0;
-      pump_set      <= 1'b0;
+      pump_set_a    <= 1'b0;
+      pump_set_b    <= 1'b0;
       up            <= '0;
       down          <= '0;
       last_decision <= 1'b0;
     end else begin
       sample    <= cycle == 4'd0;
       short_set <= late;
-      pump_set  <= last_cycle && !saturated;
+      pump_set_a <= last_cycle && !saturated && !odd;
+      pump_set_b <= last_cycle && !saturated && odd;
 
-      for (int i = 0; i < 9; i++) begin
-        if (cycle == 4'd0) begin
-          up[i]   <= 1'b0;
-          down[i] <= 1'b0;
-        end else if (cycle == 4'(10 - i)) begin
-          up[i]   <= decision;
-          down[i] <= !decision;
-        end
-      end
+      up   <= take_a & {9{cmp_a}} | take_b & {9{cmp_b}} | keep & up;
+      down <= take_a & {9{!cmp_a}} | take_b & {9{!cmp_b}} | keep & down;
 
       if (cycle == 4'd11)
         last_decision <= decision;
@@ -159,13 +195,18 @@ module sar_logic (
   // Gate half-cycle pulses
   // Each gate pairs a falling-edge register with rising-edge state. Only one of its inputs moves at any clock edge, so the outputs cannot glitch.
   assign short  = short_set & late;
-  assign pump_a = pump_set & clk_a;
-  assign pump_b = pump_set & clk_b;
+  assign pump_a = pump_set_a & calibrate_a;
+  assign pump_b = pump_set_b & calibrate_b;
 
   // Drive the DAC
-  assign dp_h = up & {9{active}};
-  assign dn_l = ~(up & {9{active}});
-  assign dn_h = down & {9{active}};
-  assign dp_l = ~(down & {9{active}});
+  // Each bit has its own gate, which closes at cycle 0 and opens before the bit's first capture, so that
+  // no register drives more than four DAC gates. Bit 8 is captured in cycle 2 and takes active.
+  logic [8:0] bit_gate;
+
+  assign bit_gate = {active, bit_open};
+  assign dp_h = up & bit_gate;
+  assign dn_l = ~(up & bit_gate);
+  assign dn_h = down & bit_gate;
+  assign dp_l = ~(down & bit_gate);
 
 endmodule
