@@ -597,11 +597,12 @@ are below.
        and with ss_n40C_1v60 the routed controller's worst setup slack was -0.238 ns (coarse_b,
        2.188 ns against its 2.0 ns budget), and the DAC controls took 2.45 ns against 2.4 ns.
      - wrong figure, fatal to ``logic_setup_slack``
-     - ss_n40C_1v60 is now a third corner of the flow's repair and of the flow bench. The repair
-       does not close it: -0.229 ns at that corner (flow run of 2026-12-24 18:57 UTC). The paths
-       are flip-flop outputs through the clock tree's 0.7 ns, with the coarse flags from slow set
-       flip-flops and the DAC controls behind an AND gate.
-     - Row ``logic_setup_slack``, open.
+     - ss_n40C_1v60 is now a third corner of the flow's repair and of the flow bench. The
+       registers hang from two clock buffers on the clock port instead of a two-level tree, the
+       coarse flags come from reset flip-flops, and every gated output pairs two registers of its
+       own. The worst setup slack is 0.190 ns at ss_n40C_1v60, 0.374 ns at ss_100C_1v60 and
+       1.340 ns at ff_n40C_1v95 (flow bench, flow run of 2026-12-24 23:20 UTC at commit 6ac8786).
+     - Row ``logic_setup_slack`` at all three Liberty corners.
    * - R7-2
      - ``model_steady_state`` holds the rms of the loop's offset to 0.5 mV. In the same run the
        largest offset reached 0.71 mV at tt, and the largest difference of A and B 0.87 mV at tt

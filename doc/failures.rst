@@ -360,7 +360,7 @@ Controller timed hot only at its slow supply
    The flow's slow corner was ss_100C_1v60 alone, on the belief that hot is slower. At 1.60 V the
    kit's cells are slower at -40 C, and ss_n40C_1v60 gave -0.238 ns of setup slack on the routed
    controller (Design review, R7-1). The flow now repairs and reports at both slow Liberty files.
-   It does not close the cold one (-0.229 ns), which stands in the open items. A trial with the
+   It did not close the cold one (-0.229 ns), which the next notes but one close. A trial with the
    coarse flags stored in reset flip-flops and the clock tree's clusters widened to one level
    (flow run of 2026-12-24 19:05 UTC, not kept) gave -0.259 ns, now on the DAC controls, because
    the tree kept its two levels.
@@ -369,3 +369,33 @@ Coarse flags dropped inside a pump pulse
    The model's pump deck dropped both comparators' coarse flags at one instant, which fell inside
    comparator B's last coarse pulse and cut that step to 4.42 mV at the nodes against about
    5.08 mV (Design review, R7-3). Each flag now falls between its own comparator's pulses.
+
+Controller outputs behind a two-level clock tree
+   At ss_n40C_1v60 the tree builder put two clkbuf_16 (0.7 ns) between the clock port and every
+   register, because it stops splitting at 15 sinks whatever its cluster settings. The flow now
+   moves every register onto the root buffer after the tree is built and gives half of them to a
+   second clkbuf_16 on the clock port, so that each drives 36 clock pins. One root alone left
+   0.41 ns of clock slew at a register against 0.23 ns with two, and the slower edge delayed every
+   register's output (worst slack 0.034 against 0.190 ns). The coarse flags are stored
+   inverted in reset flip-flops, and the pump gates, the short gate and each DAC bit pair two
+   registers of their own, so that no register drives more than four gates. The worst setup slack
+   is 0.190 ns at ss_n40C_1v60 and 0.374 ns at ss_100C_1v60 (flow run of 2026-12-24 23:20 UTC at
+   commit 6ac8786). The comparator clocks' edges moved closer: at ss_n40C_1v60 clk_a and clk_b
+   rise 1.259 and 1.271 ns and fall 1.306 and 1.311 ns after the clock.
+
+Decision capture lost its slack to the shorter clock tree
+   With the registers 0.3 ns closer to the clock port, the falling-edge capture of cmp_a and cmp_b
+   read -0.094 ns at ss_n40C_1v60 (flow run of 2026-12-24 22:42 UTC, not kept). The decisions went
+   through the comparator select, the clear and the enable, three gates after the input buffer.
+   The capture is now a sum of products decoded ahead of the decisions, with the select in a
+   register of its own, and its worst slack at that corner is above 0.3 ns.
+
+Routed controller stuck on the clock root's spacing rule
+   With the tree collapsed onto its root, the tree builder's wide-spacing rule on the root net
+   reached every clock pin, and detailed routing kept one met1 spacing violation at a register's
+   pin through more than 20 minutes of repair. The tree is now built with ``-apply_ndr none``.
+
+Controller pins against the power grid on a larger die
+   With the added registers, 35 % utilization grew the die from 92.99 to 97.82 um, and eight met3
+   pins on its right edge kept spacing violations against VSS through 36 routing iterations. The
+   die and core are now fixed at the earlier size, which also keeps the datasheet's area.
