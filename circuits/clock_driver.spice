@@ -36,12 +36,12 @@ xnbn clk_b_n clk_b_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * gates
 xgap1 gate_a clk_a_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgap2 gate_a clk_b_n dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgan1 gate_a clk_a_i stack_a vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xgan2 stack_a clk_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xgan1 gate_a clk_a_i stack_a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xgan2 stack_a clk_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xgbp1 gate_b clk_b_i dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgbp2 gate_b clk_a_n dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgbn1 gate_b clk_b_i stack_b vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
-xgbn2 stack_b clk_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xgbn1 gate_b clk_b_i stack_b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xgbn2 stack_b clk_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 
 * stack loads
 * Both stack devices turn off together at a handover, and their gates' 100 ps

@@ -369,11 +369,15 @@ Comparator clocks gated by each other
    The 1.1 um stack then put 2.19 V across its upper device at ff_cold with every clock running
    (make switching-stress, 23:14 UTC), because both stack devices turn off together at a handover
    and their gates' edges kicked the node between them 0.3 V below vss. A 35 fF p-channel load on
-   that node holds the kick to 0.04 V, and with it a 0.75 um stack gives a lag of 32 ps, a
+   that node holds the kick to 0.04 V, and with it a 0.75 um stack gave a lag of 32 ps, a
    residue of 0.025 mV and a kick of 0.182 mV (convert at ss_cold, 23:27 UTC), and the switching
-   run's worst device is again the core's at 2.047 V (23:27 UTC). The rising clock that waits for
-   the other comparator's falling input takes 0.161 ns at ss_cold (tools/clock_delay.py,
-   release_ns), inside the 0.17 ns that the controller's input budget allows for the driver.
+   run's worst device is again the core's at 2.047 V (23:27 UTC). The controller's new output
+   flip-flops moved the lag to 45 ps (residue 0.039 mV), so the stack is now 0.65 um: lag 32 and
+   31 ps, residue 0.025 and 0.006 mV, kick 0.182 and 0.040 mV at ss_cold and ss_hot (convert,
+   2026-12-24 23:46 to 23:53 UTC, the tree of commit 621e834 with the 0.65 um stack). The rising
+   clock that waits for the other comparator's falling input takes 0.161 ns at ss_cold
+   (tools/clock_delay.py, release_ns, 0.75 um stack), inside the 0.17 ns that the controller's
+   input budget allows for the driver.
 
 Controller timed hot only at its slow supply
    The flow's slow corner was ss_100C_1v60 alone, on the belief that hot is slower. At 1.60 V the

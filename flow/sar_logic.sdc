@@ -50,11 +50,12 @@ set_false_path -fall_from [get_clocks clk] -rise_to [get_clocks clk] -through $o
 # together cover the whole chain at each corner. A generated clock on clk_a and clk_b would carry
 # the routed delay itself, but the flow times both corners in one session, where a generated
 # clock's latency mixes them, and clk_a and clk_b are data to the pump gates as well.
-# The driver's rising edge into comparator A takes 0.17 ns at ss_cold (clock driver schematic,
-# tools/clock_delay.py, 2026-12-24 17:22 UTC at commit 0ba7541). The drawn core decides a 0.5 LSB
+# The driver's rising edge into comparator A takes 0.18 ns at ss_cold when B's falling input
+# releases it, against 0.16 ns on its own input (clock driver schematic with the comparator clock
+# pair, tools/clock_delay.py, release_ns, 2026-12-25 00:09 UTC). The drawn core decides a 0.5 LSB
 # input in 3.80 ns at ss_cold (cmp_core configuration, bench core_decision, extracted layout, CI run
 # of 2026-12-24 15:34 UTC at commit 5f81fe8).
-set driver_delay 0.17
+set driver_delay 0.18
 set decision_time 3.80
 set_input_delay -clock clk -max [expr {$clock_budget + $driver_delay + $decision_time}] $decisions
 # A comparator output moves only after a rising edge, as it fires or resets
