@@ -77,32 +77,32 @@ xkn coarse_n coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xtup calp enb_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.08 pd=1.42 ps=0.38
 xcup up_p vss up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.08 as=0.153 pd=0.38 ps=0.73
 xpup up_p idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xkup upc_p coarse_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xccup upc_p vss upc_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.2 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xkup upc_p coarse_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
+xccup upc_p vss upc_p avdd sky130_fd_pr__pfet_01v8 w=0.84 l=12 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 xtdp calp ena dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.105 pd=1.42 ps=0.5
 xcdp dn_p avdd dn_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.105 as=0.153 pd=0.5 ps=0.73
 xpdp dn_p idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xkdp dnc_p coarse dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xccdp dnc_p avdd dnc_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.7 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xkdp dnc_p coarse dn_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
+xccdp dnc_p avdd dnc_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=6 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 
 * caln raised on outp, lowered on outn
 xtun caln ena_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.08 pd=1.42 ps=0.38
 xcun up_n vss up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.08 as=0.153 pd=0.38 ps=0.73
 xpun up_n idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xkun upc_n coarse_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xccun upc_n vss upc_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.2 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xkun upc_n coarse_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
+xccun upc_n vss upc_n avdd sky130_fd_pr__pfet_01v8 w=0.84 l=12 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 xtdn caln enb dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.105 pd=1.42 ps=0.5
 xcdn dn_n avdd dn_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.105 as=0.153 pd=0.5 ps=0.73
 xpdn dn_n idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xkdn dnc_n coarse dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
-xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.7 ad=0.153 as=0.1218 pd=0.73 ps=1.42
+xkdn dnc_n coarse dn_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
+xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=6 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 
 * Reset to vref
 * Low-Vt p switches of 8 um bring 10 pF from ground to within 1 mV of vref in
 * eight cycles at ss_cold (4 um left it 80 mV short).
 * Once rst_n is high their gates sit about 0.4 V or more above both terminals.
-xrp calp rst_n vref avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrn caln rst_n vref avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrp calp rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=19.14 as=19.14 pd=132.58 ps=132.58
+xrn caln rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=19.14 as=19.14 pd=132.58 ps=132.58
 
 * Calibration capacitors
 * 1200 um2 of n-channel gate (10 pF). The larger this node, the lower the
@@ -111,8 +111,10 @@ xrn caln rst_n vref avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 p
 * step moves calp - caln by (avdd -+ (calp - caln)) times the share ratio.
 * The p-channel part keeps the nodes capacitive below about 0.5 V, where the
 * n-channel part leaves inversion, as at start-up from ground.
-xcpn vss calp vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xcpp avdd calp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcnn vss caln vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xcnp avdd caln avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcpn1 vss calp vss vss sky130_fd_pr__nfet_01v8 w=66 l=20 ad=19.14 as=19.14 pd=132.58 ps=132.58
+xcpn2 vss calp vss vss sky130_fd_pr__nfet_01v8 w=66 l=20 ad=19.14 as=19.14 pd=132.58 ps=132.58
+xcpp avdd calp avdd avdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xcnn1 vss caln vss vss sky130_fd_pr__nfet_01v8 w=66 l=20 ad=19.14 as=19.14 pd=132.58 ps=132.58
+xcnn2 vss caln vss vss sky130_fd_pr__nfet_01v8 w=66 l=20 ad=19.14 as=19.14 pd=132.58 ps=132.58
+xcnp avdd caln avdd avdd sky130_fd_pr__pfet_01v8 w=11 l=20 ad=3.19 as=3.19 pd=22.58 ps=22.58
 .ends cal_pump

@@ -49,8 +49,8 @@ INPUT_FINGERS = [
     "~xcmp_a.xc1/2", "xcmp_a.xc1/2", "xcmp_a.xc2/2<", "~xcmp_a.xc1/2",
 ]
 ROWS = [
-    ("n", "", "xpump_a.xcpn|xpump_a.xcnn", "up"),
-    ("p", "", "xpump_a.xcpp|xpump_a.xcnp xpump_a.xrp|xpump_a.xrn", "up"),
+    ("n", "", "xpump_a.xcpn1|xpump_a.xcnn1 xpump_a.xcpn2|xpump_a.xcnn2", "up"),
+    ("p", "", "xpump_a.xcpp|xpump_a.xcnp " + " ".join(["xpump_a.xrp/6|xpump_a.xrn/6"] * 6), "up"),
     ("n", "xpump_a.xd1n xpump_a.xd1cn xpump_a.xd2n xpump_a.xd2cn xpump_a.xi1n xpump_a.xi2n xpump_a.xi3n xpump_a.xkn",
      "xpump_a.xtdp+xpump_a.xcdp+xpump_a.xpdp|xpump_a.xtdn+xpump_a.xcdn+xpump_a.xpdn "
      "xpump_a.xkdp+xpump_a.xccdp|xpump_a.xkdn+xpump_a.xccdn "
