@@ -101,8 +101,8 @@ xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=6 ad=0.3066 as=0
 * Low-Vt p switches of 8 um bring 10 pF from ground to within 1 mV of vref in
 * eight cycles at ss_cold (4 um left it 80 mV short).
 * Once rst_n is high their gates sit about 0.4 V or more above both terminals.
-xrp calp rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=19.14 as=19.14 pd=132.58 ps=132.58
-xrn caln rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=19.14 as=19.14 pd=132.58 ps=132.58
+xrp calp rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=23.1 as=21.12 pd=68.8 ps=101.56
+xrn caln rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=23.1 as=21.12 pd=68.8 ps=101.56
 
 * Calibration capacitors
 * 1200 um2 of n-channel gate (10 pF). The larger this node, the lower the

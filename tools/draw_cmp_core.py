@@ -50,7 +50,7 @@ INPUT_FINGERS = [
 ]
 ROWS = [
     ("n", "", "xpump_a.xcpn1|xpump_a.xcnn1 xpump_a.xcpn2|xpump_a.xcnn2", "up"),
-    ("p", "", "xpump_a.xcpp|xpump_a.xcnp " + " ".join(["xpump_a.xrp/6|xpump_a.xrn/6"] * 6), "up"),
+    ("p", "", "xpump_a.xcpp|xpump_a.xcnp " + "+".join(["xpump_a.xrp/4"] * 4) + "|" + "+".join(["xpump_a.xrn/4"] * 4), "up"),
     ("n", "xpump_a.xd1n xpump_a.xd1cn xpump_a.xd2n xpump_a.xd2cn xpump_a.xi1n xpump_a.xi2n xpump_a.xi3n xpump_a.xkn",
      "xpump_a.xtdp+xpump_a.xcdp+xpump_a.xpdp|xpump_a.xtdn+xpump_a.xcdn+xpump_a.xpdn "
      "xpump_a.xkdp+xpump_a.xccdp|xpump_a.xkdn+xpump_a.xccdn "
@@ -265,13 +265,15 @@ def draw_chain(devices):
     x = EDGE
 
     # Nets of the regions between the gates, from the left
-    regions = [None] * (len(devices) + 1)
-    for n, (left, right) in enumerate(zip(devices, devices[1:])):
-        shared = ({left.drain, left.source} & {right.drain, right.source}).pop()
-        regions[n + 1] = shared
-    regions[0] = first.source if first.drain == regions[1] else first.drain
-    last = devices[-1]
-    regions[-1] = last.source if last.drain == regions[-2] else last.drain
+    # Parallel fingers share both nets, and start from the source so that the
+    # drains lie inside, between two gates.
+    def other(device, net):
+        return device.source if device.drain == net else device.drain
+
+    shared = {first.drain, first.source} & {devices[1].drain, devices[1].source}
+    regions = [first.source if len(shared) > 1 else other(first, shared.pop())]
+    for device in devices:
+        regions.append(other(device, regions[-1]))
 
     # Left tap
     implant = draw_tap(shapes, x, max(width, TAP_WIDTH), first.body, polarity, True)
