@@ -65,7 +65,7 @@ rfnb force_n_b xcore.caln_b {force_r}
 set num_threads=1
 
 * Let the nodes drift
-tran 10n $&held 0 10u
+tran 1u $&held 0 10u
 meas tran start_p_a find v(xcore.calp_a) at=10n
 meas tran start_n_a find v(xcore.caln_a) at=10n
 meas tran start_p_b find v(xcore.calp_b) at=10n

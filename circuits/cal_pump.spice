@@ -68,9 +68,11 @@ xkn coarse_n coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * included, so that the common mode rests near 2/3 avdd, 1.2 V at 1.8 V, where
 * reset leaves it, in place of drifting to avdd/2 where the regular-Vt pair
 * loses half its transconductance. Fine nodes are about 10 fF up and 5 fF down
-* (1.25 mV on calp - caln a step, hold bench at tt), coarse nodes about 43 fF
-* and 21 fF (5.1 mV, about four fine steps), so that the coarse step stays
-* inside the gain check's range at ff_cold.
+* (0.64 mV on calp - caln a step, hold bench at tt), the smallest that the
+* junctions and wiring allow, so the fine step is set by the calibration
+* capacitors. Coarse nodes are about 90 fF and 45 fF (4.6 mV, about seven fine
+* steps), on 0.84 um chains so that they keep the coarse step of the 10 pF
+* nodes and stay inside the gain check's range at ff_cold.
 * Share switches are regular Vt at 0.5 um. In hold each node has one n and one
 * p switch off with zero Vgs towards a precharged rail, the same on both nodes,
 * so their leakage is common mode.
@@ -98,15 +100,20 @@ xkdn dnc_n coarse dn_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.
 xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=6 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 
 * Reset to vref
-* Low-Vt p switches of 8 um bring 10 pF from ground to within 1 mV of vref in
-* eight cycles at ss_cold (4 um left it 80 mV short).
-* Once rst_n is high their gates sit about 0.4 V or more above both terminals.
+* Regular Vt at 0.18 um, which still conducts at ss_cold with only vref on its
+* gate, where 0.5 um does not. Low Vt leaked calp down by 7.2 mV in 1 ms at
+* ff_hot with its gate 0.31 V above calp. 66 um bring 22 pF from ground to
+* within 0.3 mV of vref in eight cycles at ss_cold (pump alone). Each switch is
+* drawn as four fingers around two shared drains, because the sidewalls of
+* separate drains lifted both nodes by 23 mV in 1 ms at ff_hot.
 xrp calp rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=23.1 as=21.12 pd=68.8 ps=101.56
 xrn caln rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=23.1 as=21.12 pd=68.8 ps=101.56
 
 * Calibration capacitors
-* 1200 um2 of n-channel gate (10 pF). The larger this node, the lower the
-* pair's gain for a given step and the narrower the range of calp - caln it
+* 2640 um2 of n-channel gate (22 pF) in two devices, since the models end at
+* 100 um width. At 10 pF the fine step was 0.145 to 0.200 mV at the input,
+* too coarse for the sign-sign loop's peak offset. The larger this node, the
+* lower the pair's gain for a given step and the narrower the range of calp - caln it
 * must cover, and with it the change of the step over that range, since each
 * step moves calp - caln by (avdd -+ (calp - caln)) times the share ratio.
 * The p-channel part keeps the nodes capacitive below about 0.5 V, where the

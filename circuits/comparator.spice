@@ -22,8 +22,8 @@ xm2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.
 * Calibration pair
 * Narrow and long, so that its gain is only 0.085 to 0.13 mV of offset per mV
 * of calp - caln (extracted hold bench, every corner, +-22 mV injected) and
-* the pump's 1.35 mV step on calp - caln comes to 0.12 mV (ss_hot) to 0.2 mV
-* (ff_cold) at the input. Regular Vt spreads the step less over the corners
+* the pump's fine step of 0.64 mV on calp - caln comes to about 0.08 mV at the
+* input at tt (hold bench). Regular Vt spreads the step less over the corners
 * than low Vt did, 1.6 against 1.9 times from ss_hot to ff_cold.
 xc1 fn calp tailc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc2 fp caln tailc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -541,10 +541,13 @@ worked by hand.
        was 0.011 mV in 1 ms. The hold bench's 400 ns cannot show it.
      - costs margin, fatal to residual offset after 0.5 to 1.5 ms of over-range on a comparator
        five sigma off at ff_hot
-     - None yet. The reset switch can be made harder to leak (longer, stacked, or regular Vt),
-       and DR2's reset time at ss_cold must then be run again. After the input returns, the
-       calibration recovers by one fine step of 0.10 to 0.18 mV every 400 ns.
-     - Open item ``overrange_drift``.
+     - The reset switches are regular Vt at 66/0.18 um, each drawn as four fingers around two
+       shared drains so that their junctions barely lift the common mode (Design failures, Reset
+       switch leaking the calibration at fast and hot, Reset switch junctions lifting the
+       calibration common mode). The drift bench holds both comparators at this case for 1 ms and
+       refers the drift to the input through the first stage's currents. After the input returns,
+       the calibration recovers by one fine step every 400 ns.
+     - Row ``overrange_drift`` (drift bench, every corner).
    * - R6-3
      - The converter bench passed a run in which only one warm-up conversion saturated, which
        would leave one comparator and one sign untested.

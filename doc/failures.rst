@@ -369,3 +369,22 @@ Coarse flags dropped inside a pump pulse
    The model's pump deck dropped both comparators' coarse flags at one instant, which fell inside
    comparator B's last coarse pulse and cut that step to 4.42 mV at the nodes against about
    5.08 mV (Design review, R7-3). Each flag now falls between its own comparator's pulses.
+
+Reset switch leaking the calibration at fast and hot
+   The low-Vt reset switches of 8/0.5 um held their gates only 0.31 V above calp once the nodes sat
+   at 1.40 and 1.00 V, the balance of a 35 mV raw offset, and at ff_hot they pulled calp - caln
+   down by 7.2 mV in 1 ms (Design review, R6-2). Longer low-Vt switches, widened to keep the reset
+   time, still leaked 1.6 to 2.3 mV at 1 to 2 um. A regular-Vt switch at 0.5 um does not reset at
+   all at ss_cold, where its gate sees only vref's 1.2 V with its body 0.51 V above its source,
+   and 16 um left the node 1.17 V short after eight cycles. At 0.18 um the regular-Vt switch
+   conducts at ss_cold while its channel leaks less than its junctions at ff_hot, so each reset
+   switch is now 66/0.18 um regular Vt (pump schematic alone, 22 pF nodes).
+
+Reset switch junctions lifting the calibration common mode
+   Drawn as six separate fingers, the regular-Vt reset switches put about 0.5 nA of junction
+   sidewall leakage into each calibration node at ff_hot, and the drift bench read a common-mode
+   rise of 23.5 mV in 1 ms. That moved each comparator's offset by 0.87 mV, although calp - caln
+   moved by only 0.66 mV, because at the balance of a 35 mV raw offset the calibration pair is far
+   out of balance and its current follows the common mode. Each switch is now four fingers on one
+   diffusion around two shared drains, which leaves each node two short drain ends against the
+   isolation, and the bench reads 0.004 to 0.026 mV at the five corners.

@@ -90,13 +90,13 @@ the axis track to itself, and top_n joins its two inner gates along the row and 
 on one met2 line, which both comparators share. The extracted wiring is 2.80 fF on top_p and
 2.31 fF on top_n. The top_load bench measures both plates, and top_p is the heavier (Datasheet, Electrical characteristics).
 
-The calibration nodes run between their 10 pF capacitors, the pump and the input row on a met5
+The calibration nodes run between their 22 pF capacitors, the pump and the input row on a met5
 spine over a grounded met4 shield, which covers every pump, clock and logic track the spine
 crosses. In the extraction of the run above, all pump, clock and logic nets together couple
 1.8 fF to calp_a, 0.6 fF of it from the gate lines of its own share switches, where the earlier
 unshielded met4 spine had 4.6 fF (commit 9ccdb0b). The shield stops where the pump's branch
 tracks end, so that each switched pump node keeps about 2.0 to 2.7 fF of wiring, which the pump
-netlist counts in its node capacitances. The 10 pF capacitors lie at both ends, side by side and
+netlist counts in its node capacitances. The 22 pF capacitors lie at both ends, side by side and
 alike for each comparator, and take most of the area.
 
 `signoff/cmp_core.toml` holds the drawn core alone: DRC in KLayout and Magic, LVS in Netgen, the
