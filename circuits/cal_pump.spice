@@ -103,7 +103,7 @@ xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=6 ad=0.3066 as=0
 * Regular Vt at 0.18 um, which still conducts at ss_cold with only vref on its
 * gate, where 0.5 um does not. Low Vt leaked calp down by 7.2 mV in 1 ms at
 * ff_hot with its gate 0.31 V above calp. 66 um bring 22 pF from ground to
-* within 0.3 mV of vref in eight cycles at ss_cold (pump alone). Each switch is
+* within 0.22 mV of vref in eight cycles at ss_cold (pump alone). Each switch is
 * drawn as four fingers around two shared drains, because the sidewalls of
 * separate drains lifted both nodes by 23 mV in 1 ms at ff_hot.
 xrp calp rst_n vref avdd sky130_fd_pr__pfet_01v8 w=66 l=0.18 ad=23.1 as=21.12 pd=68.8 ps=101.56

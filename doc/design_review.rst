@@ -611,10 +611,13 @@ are below.
        and 1.07 mV at ff_cold, against 0.7 mV.
      - misleads
      - The model bench prints the peak offset and the peak difference over the second half of its
-       steady-state run, held to 0.5 and 0.7 mV by two new rows. Both miss at every corner with
-       the pump's 0.145 to 0.200 mV fine step. At tt the model meets them with a fine step near
-       0.08 mV.
-     - Rows ``model_steady_peak`` and ``model_steady_difference_peak``, open.
+       steady-state run, held to 0.5 and 0.7 mV by two new rows. Both missed at every corner with
+       the pump's 0.145 to 0.200 mV fine step. The calibration capacitors are now 22 pF in place
+       of 10 pF, with the coarse capacitors scaled to keep the coarse step, which brings the fine
+       step to 0.071 to 0.097 mV, below the calibration budget's 0.10 to 0.12 mV. The peaks are
+       then 0.36 to 0.47 mV and 0.48 to 0.64 mV at the five corners (model, 2026-12-24 23:28 to
+       23:32 UTC, circuits of commit 731aa84).
+     - Rows ``model_steady_peak`` and ``model_steady_difference_peak``.
    * - R7-3
      - The model's pump deck dropped both coarse flags at one instant, inside comparator B's last
        coarse pump pulse, which read B's coarse step 2.2 % low.

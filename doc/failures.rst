@@ -374,9 +374,9 @@ Reset switch leaking the calibration at fast and hot
    The low-Vt reset switches of 8/0.5 um held their gates only 0.31 V above calp once the nodes sat
    at 1.40 and 1.00 V, the balance of a 35 mV raw offset, and at ff_hot they pulled calp - caln
    down by 7.2 mV in 1 ms (Design review, R6-2). Longer low-Vt switches, widened to keep the reset
-   time, still leaked 1.6 to 2.3 mV at 1 to 2 um. A regular-Vt switch at 0.5 um does not reset at
-   all at ss_cold, where its gate sees only vref's 1.2 V with its body 0.51 V above its source,
-   and 16 um left the node 1.17 V short after eight cycles. At 0.18 um the regular-Vt switch
+   time on 20 pF, still leaked 1.6 to 2.3 mV at 1.5 to 2 um. A regular-Vt switch at 0.5 um does
+   not reset at all at ss_cold, where its gate sees only vref's 1.2 V with its body 0.51 V above
+   its source, and 16 um left a 20 pF node 1.17 V short after eight cycles. At 0.18 um the regular-Vt switch
    conducts at ss_cold while its channel leaks less than its junctions at ff_hot, so each reset
    switch is now 66/0.18 um regular Vt (pump schematic alone, 22 pF nodes).
 
@@ -388,3 +388,11 @@ Reset switch junctions lifting the calibration common mode
    out of balance and its current follows the common mode. Each switch is now four fingers on one
    diffusion around two shared drains, which leaves each node two short drain ends against the
    isolation, and the bench reads 0.004 to 0.026 mV at the five corners.
+
+Drift bench slowed by its print step
+   The first drift bench asked for a 10 ns print step over its 1 ms transient and took 185 s of CPU
+   at ff_hot, with about 5500 points at 0.18 us each, although no source moves. The tail node of
+   one comparator, floating between off devices, wandered by 0.1 mV from point to point. Neither
+   a larger truncation tolerance, more iterations, a shunt resistance nor the gear method changed
+   the step. With a 1 us print step the bench takes 111 points and 4 s and reads the same drift to
+   the last printed digit.

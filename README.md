@@ -16,10 +16,12 @@ controller therefore moves no pump after a conversion at code 0 or 1023. The com
 on the shorted plates and its decision is dropped, and the skipped update does not count toward
 the 80 coarse updates after reset (Design review, R5-1). While the input stays over range, each
 comparator's calibration holds, and its offset drifts with the leakage of the calibration nodes
-until the input returns. That drift is small near the balance of a small offset, but at ff_hot a
-comparator calibrated against a 35 mV raw offset can drift 0.33 to 0.94 mV in 1 ms, which stands
-in the open items (Design review, R6-2). After the input returns, each update moves the offset by
-one fine step of 0.145 to 0.200 mV (the model bench's pump run), one update every 400 ns.
+until the input returns. Even for a comparator calibrated against a 35 mV raw offset, the drift
+bench reads at most 0.026 mV in 1 ms at the five corners (2026-12-24 23:30 UTC, commit 731aa84),
+against 0.78 mV at ff_hot with the earlier low-Vt reset switches (Design review, R6-2). After the
+input returns, each update moves the offset by one fine step of 0.071 to 0.097 mV (the model
+bench's pump run at the five corners, 2026-12-24 23:28 to 23:32 UTC, circuits of commit
+731aa84), one update every 400 ns.
 
 ## Block diagram
 
@@ -65,9 +67,9 @@ vin_n -> [bootstrap_switch] -> top_n -+-    comparator B + pump B     |
 
 The comparator core is the one drawn block. `tools/draw_cmp_core.py` draws it with gdstk from the
 device sizes of its three netlists (`make layout` writes `build/layout/cmp_core.gds`, which is never
-committed), and `make layout-png` draws the picture above. The core measures 77.70 by 311.52 um,
-24205 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` in the CI run of
-2026-12-24 at 06:50 UTC, commit 8b89093). Comparator B is the mirror image of A about the horizontal axis, and each
+committed), and `make layout-png` draws the picture above. The core measures 93.70 by 336.52 um,
+31532 um2 (`cmp_core.area_um2`, from `signoff run signoff/cmp_core.toml` on 2026-12-24 at
+23:32 UTC, commit 731aa84). Comparator B is the mirror image of A about the horizontal axis, and each
 comparator is symmetric about its own vertical axis, so both see the same gradients and the same
 wiring.
 
