@@ -545,8 +545,10 @@ worked by hand.
        shared drains so that their junctions barely lift the common mode (Design failures, Reset
        switch leaking the calibration at fast and hot, Reset switch junctions lifting the
        calibration common mode). The drift bench holds both comparators at this case for 1 ms and
-       refers the drift to the input through the first stage's currents. After the input returns,
-       the calibration recovers by one fine step every 400 ns.
+       refers the drift to the input through the first stage's currents. It reads 0.004 to
+       0.026 mV in 1 ms at the five corners, against 0.78 mV at ff_hot with the low-Vt switches
+       (2026-12-24 23:30 UTC, commit 731aa84, and the same bench on commit f3caaed). After the
+       input returns, the calibration recovers by one fine step every 400 ns.
      - Row ``overrange_drift`` (drift bench, every corner).
    * - R6-3
      - The converter bench passed a run in which only one warm-up conversion saturated, which
