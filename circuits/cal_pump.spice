@@ -71,8 +71,8 @@ xkn coarse_n coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * (0.64 mV on calp - caln a step, hold bench at tt), the smallest that the
 * junctions and wiring allow, so the fine step is set by the calibration
 * capacitors. Coarse nodes are about 90 fF and 45 fF (4.6 mV, about seven fine
-* steps), on 0.84 um chains so that they keep the coarse step of the 10 pF
-* nodes and stay inside the gain check's range at ff_cold.
+* steps), on 0.84 um chains, which keeps the coarse step within 8 % of that of
+* the 10 pF nodes and inside the gain check's range at ff_cold.
 * Share switches are regular Vt at 0.5 um. In hold each node has one n and one
 * p switch off with zero Vgs towards a precharged rail, the same on both nodes,
 * so their leakage is common mode.
