@@ -541,10 +541,15 @@ worked by hand.
        was 0.011 mV in 1 ms. The hold bench's 400 ns cannot show it.
      - costs margin, fatal to residual offset after 0.5 to 1.5 ms of over-range on a comparator
        five sigma off at ff_hot
-     - None yet. The reset switch can be made harder to leak (longer, stacked, or regular Vt),
-       and DR2's reset time at ss_cold must then be run again. After the input returns, the
-       calibration recovers by one fine step of 0.10 to 0.18 mV every 400 ns.
-     - Open item ``overrange_drift``.
+     - The reset switches are regular Vt at 66/0.18 um, each drawn as four fingers around two
+       shared drains so that their junctions barely lift the common mode (Design failures, Reset
+       switch leaking the calibration at fast and hot, Reset switch junctions lifting the
+       calibration common mode). The drift bench holds both comparators at this case for 1 ms and
+       refers the drift to the input through the first stage's currents. It reads 0.004 to
+       0.026 mV in 1 ms at the five corners, against 0.78 mV at ff_hot with the low-Vt switches
+       (2026-12-24 23:30 UTC, commit 731aa84, and the same bench on commit f3caaed). After the
+       input returns, the calibration recovers by one fine step every 400 ns.
+     - Row ``overrange_drift`` (drift bench, every corner).
    * - R6-3
      - The converter bench passed a run in which only one warm-up conversion saturated, which
        would leave one comparator and one sign untested.
@@ -609,10 +614,13 @@ are below.
        and 1.07 mV at ff_cold, against 0.7 mV.
      - misleads
      - The model bench prints the peak offset and the peak difference over the second half of its
-       steady-state run, held to 0.5 and 0.7 mV by two new rows. Both miss at every corner with
-       the pump's 0.145 to 0.200 mV fine step. At tt the model meets them with a fine step near
-       0.08 mV.
-     - Rows ``model_steady_peak`` and ``model_steady_difference_peak``, open.
+       steady-state run, held to 0.5 and 0.7 mV by two new rows. Both missed at every corner with
+       the pump's 0.145 to 0.200 mV fine step. The calibration capacitors are now 22 pF in place
+       of 10 pF, with the coarse capacitors scaled to keep the coarse step, which brings the fine
+       step to 0.071 to 0.097 mV, below the calibration budget's 0.10 to 0.12 mV. The peaks are
+       then 0.36 to 0.47 mV and 0.48 to 0.64 mV at the five corners (model, 2026-12-24 23:28 to
+       23:32 UTC, circuits of commit 731aa84).
+     - Rows ``model_steady_peak`` and ``model_steady_difference_peak``.
    * - R7-3
      - The model's pump deck dropped both coarse flags at one instant, inside comparator B's last
        coarse pump pulse, which read B's coarse step 2.2 % low.

@@ -422,3 +422,30 @@ Controller pins against the power grid on a larger die
    With the added registers, 35 % utilization grew the die from 92.99 to 97.82 um, and eight met3
    pins on its right edge kept spacing violations against VSS through 36 routing iterations. The
    die and core are now fixed at the earlier size, which also keeps the datasheet's area.
+
+Reset switch leaking the calibration at fast and hot
+   The low-Vt reset switches of 8/0.5 um held their gates only 0.31 V above calp once the nodes sat
+   at 1.40 and 1.00 V, the balance of a 35 mV raw offset, and at ff_hot they pulled calp - caln
+   down by 7.2 mV in 1 ms (Design review, R6-2). Longer low-Vt switches, widened to keep the reset
+   time on 20 pF, still leaked 1.6 to 2.3 mV at 1.5 to 2 um. A regular-Vt switch at 0.5 um does
+   not reset at all at ss_cold, where its gate sees only vref's 1.2 V with its body 0.51 V above
+   its source, and 16 um left a 20 pF node 1.17 V short after eight cycles. At 0.18 um the regular-Vt switch
+   conducts at ss_cold while its channel leaks less than its junctions at ff_hot, so each reset
+   switch is now 66/0.18 um regular Vt (pump schematic alone, 22 pF nodes).
+
+Reset switch junctions lifting the calibration common mode
+   Drawn as six separate fingers, the regular-Vt reset switches put about 0.5 nA of junction
+   sidewall leakage into each calibration node at ff_hot, and the drift bench read a common-mode
+   rise of 23.5 mV in 1 ms. That moved each comparator's offset by 0.87 mV, although calp - caln
+   moved by only 0.66 mV, because at the balance of a 35 mV raw offset the calibration pair is far
+   out of balance and its current follows the common mode. Each switch is now four fingers on one
+   diffusion around two shared drains, which leaves each node two short drain ends against the
+   isolation, and the bench reads 0.004 to 0.026 mV at the five corners.
+
+Drift bench slowed by its print step
+   The first drift bench asked for a 10 ns print step over its 1 ms transient and took 185 s of CPU
+   at ff_hot, with about 5500 points at 0.18 us each, although no source moves. The tail node of
+   one comparator, floating between off devices, wandered by 0.1 mV from point to point. Neither
+   a larger truncation tolerance, more iterations, a shunt resistance nor the gear method changed
+   the step. With a 1 us print step the bench takes 111 points and 4 s and reads the same drift to
+   the last printed digit.
