@@ -189,6 +189,22 @@ Hold on the extracted core over the CI time budget
    time. The CI run of 2026-12-24 01:06 UTC still used 204.6 minutes of user CPU against 170,
    9209 s of it in the 60 hold runs.
 
+Solver tolerances against the CI time budget
+   The CI run of 2026-12-24 19:23 UTC used 267.5 minutes of user CPU, 10285 s of it in the 60 hold
+   runs, about 150 to 190 s each. With the raw offsets now read by a successive-approximation
+   search to 0.012 mV, they show the solver's own error, which the earlier ramp could not. On the
+   CI run's own decks at tt, ss_hot, ss_cold and ff_hot (2026-12-24 22:09 to 23:05 UTC, the tree
+   of commit f3caaed), a truncation tolerance of 14 moved the ten raw offsets by 0.022 mV or
+   less and saved 20 %, 20 moved them by up to 0.096 mV and saved 27 %, and 28 moved them by up
+   to 0.062 mV and saved 40 %. The residuals moved by up to 0.33 mV in every case, as they did
+   between the earlier trtol of 10 and 7, because the sign-sign loop stops at a state of its
+   dither that any small change picks afresh. Their largest magnitude did not grow. The hold deck
+   now runs at 20, whose error is a third of the comparator's 0.3 mV of noise, which the
+   transient leaves out. The converter decks read every code, residue and kick to 0.01 uV at 20
+   (convert at ss_cold, 22:55 UTC) and save 17 %, and the sampler reads its SFDR within 0.3 dB at
+   reltol 1e-4 against 1e-5 at tt and ff_hot and saves 37 %. The stress deck saved only 11 % at
+   1e-4 and moved its worst figure by 1.6 mV, so it stays at 1e-5.
+
 Kick at the calibrating firing read at its peak
    The first form of the short_kick row read the largest top-plate difference in the 4 ns after
    the calibrating edge, 0.28 to 0.29 mV at +-1.1 V at tt against 0.2 mV. The kick is a bipolar
