@@ -23,6 +23,12 @@ input returns, each update moves the offset by one fine step of 0.071 to 0.097 m
 bench's pump run at the five corners, 2026-12-24 23:28 to 23:32 UTC, circuits of commit
 731aa84), one update every 400 ns.
 
+The calibrating firing on the shorted plates is where one comparator's clock rises as the other's
+falls, and each edge kicks the top plates. The clock driver gates each comparator clock low by the
+other comparator's controller input, so the two edges reach the core about 30 ps apart at every
+corner, whatever the controller's rise and fall delays, and their kicks cancel (Design failures,
+Comparator clocks gated by each other).
+
 ## Block diagram
 
 ```
