@@ -70,9 +70,10 @@ xkn coarse_n coarse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * loses half its transconductance. Fine nodes are about 10 fF up and 5 fF down
 * (0.64 mV on calp - caln a step, hold bench at tt), the smallest that the
 * junctions and wiring allow, so the fine step is set by the calibration
-* capacitors. Coarse nodes are about 90 fF and 45 fF (4.6 mV, about seven fine
-* steps), on 0.84 um chains, which keeps the coarse step within 8 % of that of
-* the 10 pF nodes and inside the gain check's range at ff_cold.
+* capacitors. Coarse nodes are about 120 fF and 60 fF on 0.84 um chains. At
+* 90 and 45 fF the 200 updates left up to 0.98 mV of a 35 mV raw offset at
+* ss_hot, where the steps shrink at the far balance, and at 130 and 65 fF the
+* forced coarse updates at ff_cold ran out of the gain check's 8.5 mV range.
 * Share switches are regular Vt at 0.5 um. In hold each node has one n and one
 * p switch off with zero Vgs towards a precharged rail, the same on both nodes,
 * so their leakage is common mode.
@@ -80,24 +81,24 @@ xtup calp enb_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.08
 xcup up_p vss up_p avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.08 as=0.153 pd=0.38 ps=0.73
 xpup up_p idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xkup upc_p coarse_n up_p avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
-xccup upc_p vss upc_p avdd sky130_fd_pr__pfet_01v8 w=0.84 l=12 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
+xccup upc_p vss upc_p avdd sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 xtdp calp ena dn_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.105 pd=1.42 ps=0.5
 xcdp dn_p avdd dn_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.105 as=0.153 pd=0.5 ps=0.73
 xpdp dn_p idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xkdp dnc_p coarse dn_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
-xccdp dnc_p avdd dnc_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=6 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
+xccdp dnc_p avdd dnc_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 
 * caln raised on outp, lowered on outn
 xtun caln ena_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.08 pd=1.42 ps=0.38
 xcun up_n vss up_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.08 as=0.153 pd=0.38 ps=0.73
 xpun up_n idle_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xkun upc_n coarse_n up_n avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
-xccun upc_n vss upc_n avdd sky130_fd_pr__pfet_01v8 w=0.84 l=12 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
+xccun upc_n vss upc_n avdd sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 xtdn caln enb dn_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.105 pd=1.42 ps=0.5
 xcdn dn_n avdd dn_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.105 as=0.153 pd=0.5 ps=0.73
 xpdn dn_n idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.153 as=0.1218 pd=0.73 ps=1.42
 xkdn dnc_n coarse dn_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
-xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=6 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
+xccdn dnc_n avdd dnc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 ad=0.3066 as=0.2436 pd=0.73 ps=2.26
 
 * Reset to vref
 * Regular Vt at 0.18 um, which still conducts at ss_cold with only vref on its

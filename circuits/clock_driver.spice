@@ -21,8 +21,8 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 
 * Comparator clock pair
 * Each comparator's clock is its input gated low by the other's, so that the
-* rising clock of one and the falling clock of the other leave together
-* however the controller's rise and fall delays differ. The calibrating
+* rising clock of one and the falling clock of the other leave together for
+* controller skews up to about 100 ps. The calibrating
 * firing's kick on the shorted plates is smallest with the falling clock
 * about 20 ps behind the rising one. The NAND's weak pull-up and its stack
 * set 19 to 38 ps at the routed delays of every corner. The output stage is

@@ -635,3 +635,92 @@ are below.
      - The delay file holds one table a corner, from ss_n40C_1v60 for ss_cold and ff_100C_1v65 for
        ff_hot.
      - Tests of the delay file for every corner; convert and loop at every corner.
+
+Review of the clock pair, the smaller fine step and the controller's registers
+-----------------------------------------------------------------------------
+
+The comparator clock pair in the clock driver, the pump with 22 pF calibration capacitors and
+regular-Vt reset switches (which takes the fine step below the calibration budget's 0.10 to
+0.12 mV), the controller's new output registers and clock tree, and the looser solver tolerances
+were reviewed by a reviewer who had no part in them. The review read the specification, the
+architecture, this document, the datasheet and the changes against commit f3caaed. It ran the hold
+bench at ss_hot with 25, 32 and 35 mV injected either way, at ff_hot with 35 mV and at tt, ss_cold
+and ff_cold with -35 mV, the hold bench at ff_hot at both truncation tolerances, the drift deck
+lengthened to 10 ms, 100 ms and 1 s, the loop bench at ss_cold, the model at ss_hot and ff_hot, a
+deck of the clock driver with both comparators swept over the controller's skew, the pump's reset
+from ground at ss_cold, and the logic and reset benches (2026-12-25 00:10 to 00:40 UTC, commit
+9e4c996). It walked the controller's reset, first firing, handover, calibrating firing, pump
+pulse and over-range sequences through the pair by hand and found no wrong or missing clock. The
+converter was not run, nor the sampler at ss_cold, the switching stress or the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-1
+     - With the 22 pF capacitors the calibration no longer cancels 35 mV, five times the raw
+       offset sigma that raw_offset_sigma_a and raw_offset_sigma_b allow, at ss_hot: with -35 mV
+       injected the hold bench found no flip within +-1.9 mV after 200 updates, and with +35 mV
+       it left 0.90 and 0.98 mV. At that balance the coarse step is 0.18 to 0.21 mV, and calp -
+       caln was still moving at the end of the fine phase. ``cal_reach``, which estimates the
+       reach from the steps at the calibrated point, still read 40.45 mV.
+     - costs margin, hides a fault
+     - The coarse capacitors are a third longer (p-channel 0.84/16 um, low-Vt n-channel
+       0.84/8 um), which leaves 0.27 to 0.35 mV with -35 mV injected and 0.10 to 0.19 mV with
+       +35 mV at ss_hot, and keeps the gain check in range at ff_cold (hold, 2026-12-25 00:46 to
+       00:54 UTC, commit 9e4c996 with the longer capacitors). At 0.84/17.5 and 0.84/8.7 um the
+       -35 mV case left 0.10 mV, but the gain check's forced updates at ff_cold ran out of its
+       8.5 mV range.
+     - ``make reach`` (outside CI); rows cal_inject_pos and cal_inject_neg at 22 mV in CI.
+   * - R8-2
+     - The drift row bounds 1 ms only. At ff_hot the lengthened drift deck read 0.0090 mV after
+       1 ms, 0.088 mV after 10 ms, 1.1 mV after 100 ms and 25.5 mV after 1 s, A and B moving
+       apart. At that balance the fine step is 0.032 to 0.039 mV, so 1 s of over-range takes
+       about 700 updates (0.3 ms) to recover, with codes up to 11 LSB off meanwhile. The README
+       said that the calibration holds.
+     - misleads
+     - The README and datasheet give the drift over 1 ms to 1 s and the recovery time.
+     - Not covered in CI beyond 1 ms (row ``overrange_drift``).
+   * - R8-3
+     - The datasheet still gave the earlier fine step, reach, drift, calibration capacitors and
+       controller slack, and open items that are closed.
+     - misleads
+     - The datasheet is rewritten from the CI run of this change.
+     - Not covered. No check reads the documents.
+   * - R8-4
+     - The fine step was quoted from the model's pump run on the schematic (0.071 to 0.097 mV),
+       while the hold bench on the extracted core reads 0.051 to 0.095 mV near balance and 0.026
+       to 0.039 mV at the balance of a 35 mV raw offset.
+     - misleads
+     - The README and the drift row quote the extracted figures. The model keeps the schematic
+       pump's step, which is larger and so keeps its steady-state peaks on the safe side.
+     - Rows ``model_steady_peak`` and ``model_steady_difference_peak``; hold's fine_step_mv.
+   * - R8-5
+     - The clock pair keeps its lag only for controller skews under about 100 ps. At ss_cold,
+       with Y's input falling 0, 35, 100, 150, 300 and 1000 ps after X's input rises, Y's clock
+       fell +47, +40, +18, +5, -64 and -459 ps after X's rose, and with 300 ps of overlap clk_a
+       showed a runt of 0.21 V (0.59 V at ff_cold). The routed skews are 9 to 81 ps, which gave
+       21 to 42 ps and no runt. The failure note said that the edges leave together whatever
+       the delays.
+     - misleads
+     - The note, the README and the driver's comment give the 100 ps bound. The controller's
+       comparator clocks come from two matched flip-flops with equal loads.
+     - Converter bench at every corner with the routed delays.
+   * - R8-6
+     - No minimum reset width was given, while the datasheet says that the calibration nodes
+       start at vref. From ground at ss_cold the nodes reach 0.71, 0.98 and 1.198 V after 2, 4
+       and 8 cycles.
+     - misleads
+     - The datasheet asks for rst_n low for at least 8 clock cycles.
+     - The hold bench resets for 8 cycles.
+
+The review found the truncation tolerance sound: at ff_hot with 22 mV injected the hold bench read
+the same residuals, steps, reach and droop to four digits at 7 and at 20, with the raw offsets
+0.06 to 0.08 mV apart. The controller passed the logic and reset benches, never drives both
+comparator clocks high, and ends each pump pulse about 0.3 ns after its comparator clock's
+controller edge at ss_cold, so the pair cannot cut a pulse short.

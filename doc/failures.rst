@@ -374,8 +374,9 @@ Calibrating kick with unequal comparator clock edges
 
 Comparator clocks gated by each other
    Each comparator clock in the clock driver is now its controller input gated low by the other
-   comparator's input, so X's rising and Y's falling clock leave from the later of the two
-   controller edges, whatever their rise and fall delays. With plain gates the edges met within
+   comparator's input. Y's clock falls on X's rising input, through X's inverted input, and X's
+   clock rises once Y's input has fallen, so the two edges leave close together while the
+   controller's skew stays under about 100 ps (Design review, R8-5). With plain gates the edges met within
    0.1 ps in the converter deck at ss_cold, and the calibrating firing read 0.037 mV of residue and
    a mean kick of 0.204 mV, still over 0.2 mV (convert at ss_cold, 2026-12-24 22:45 UTC, the tree
    of commit f3caaed with the pair). The kick is smallest with Y's clock falling a little after
@@ -465,3 +466,13 @@ Drift bench slowed by its print step
    a larger truncation tolerance, more iterations, a shunt resistance nor the gear method changed
    the step. With a 1 us print step the bench takes 111 points and 4 s and reads the same drift to
    the last printed digit.
+
+Reach at ss_hot lost with the larger calibration capacitors
+   The 22 pF calibration capacitors came with coarse capacitors sized to keep the coarse step near
+   balance, but far from balance the step shrinks, and at ss_hot the 200 updates no longer
+   cancelled 35 mV: with -35 mV injected the hold bench found no flip within +-1.9 mV, and with
+   +35 mV it left 0.90 and 0.98 mV (Design review, R8-1). The coarse capacitors, 0.84/12 and
+   0.84/6 um, are now 0.84/16 and 0.84/8 um, which leaves 0.35 and 0.19 mV. At 0.84/17.5 and
+   0.84/8.7 um the -35 mV case left 0.10 mV, but at ff_cold the gain check's ten forced coarse
+   updates moved the offset past the 8.5 mV that its ramp spans, and its reader refused the run
+   (hold, 2026-12-25 00:46 to 00:54 UTC).

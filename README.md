@@ -15,19 +15,22 @@ plates can be left too far apart for the short to settle before the calibrating 
 controller therefore moves no pump after a conversion at code 0 or 1023. The comparator still fires
 on the shorted plates and its decision is dropped, and the skipped update does not count toward
 the 80 coarse updates after reset (Design review, R5-1). While the input stays over range, each
-comparator's calibration holds, and its offset drifts with the leakage of the calibration nodes
-until the input returns. Even for a comparator calibrated against a 35 mV raw offset, the drift
-bench reads at most 0.026 mV in 1 ms at the five corners (2026-12-24 23:30 UTC, commit 731aa84),
-against 0.78 mV at ff_hot with the earlier low-Vt reset switches (Design review, R6-2). After the
-input returns, each update moves the offset by one fine step of 0.071 to 0.097 mV (the model
-bench's pump run at the five corners, 2026-12-24 23:28 to 23:32 UTC, circuits of commit
-731aa84), one update every 400 ns.
+comparator's offset drifts with the leakage of its calibration nodes. For a comparator calibrated
+against a 35 mV raw offset, the drift bench reads at most 0.026 mV in 1 ms at the five corners
+(2026-12-24 23:30 UTC, commit 731aa84), against 0.78 mV at ff_hot with the earlier low-Vt reset
+switches (Design review, R6-2). The drift grows faster than the time: at ff_hot the same deck read
+0.088 mV after 10 ms, 1.1 mV after 100 ms and 25 mV after 1 s (2026-12-25 00:12 UTC, commit
+9e4c996). After the input returns, each update moves the offset back by one fine step, one update
+every 400 ns. The hold bench on the extracted core reads that step as 0.05 to 0.10 mV near balance
+and about 0.03 mV at the balance of a 35 mV raw offset, so 100 ms of over-range is recovered in
+about 12 us and 1 s in about 0.3 ms (Design review, R8-2).
 
 The calibrating firing on the shorted plates is where one comparator's clock rises as the other's
 falls, and each edge kicks the top plates. The clock driver gates each comparator clock low by the
 other comparator's controller input, so the two edges reach the core about 30 ps apart at every
-corner, whatever the controller's rise and fall delays, and their kicks cancel (Design failures,
-Comparator clocks gated by each other).
+corner for the routed controller's rise-to-fall skews of 9 to 81 ps, and their kicks cancel. The
+lag holds for skews up to about 100 ps, and the controller's own edges must stay within that
+(Design failures, Comparator clocks gated by each other; Design review, R8-5).
 
 ## Block diagram
 
