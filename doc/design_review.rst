@@ -676,7 +676,9 @@ converter was not run, nor the sampler at ss_cold, the switching stress or the f
        00:54 UTC, commit 9e4c996 with the longer capacitors). At 0.84/17.5 and 0.84/8.7 um the
        -35 mV case left 0.10 mV, but the gain check's forced updates at ff_cold ran out of its
        8.5 mV range.
-     - ``make reach`` (outside CI); rows cal_inject_pos and cal_inject_neg at 22 mV in CI.
+     - ``make reach`` (outside CI): 35 mV either way cancelled to 0.35 mV or less at the five
+       corners, worst at ss_hot (2026-12-25 00:55 to 01:02 UTC, commit aeaf41e). Rows
+       cal_inject_pos and cal_inject_neg hold the 22 mV cases in CI.
    * - R8-2
      - The drift row bounds 1 ms only. At ff_hot the lengthened drift deck read 0.0090 mV after
        1 ms, 0.088 mV after 10 ms, 1.1 mV after 100 ms and 25.5 mV after 1 s, A and B moving
