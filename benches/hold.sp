@@ -3,13 +3,14 @@ SCOLA hold: background offset calibration from the zero state, 400 ns hold and r
 
 .param vos_inject=0
 .param tbit=15.38n
-.param res_span=0.004 gain_input=0.01 gain_low=0 gain_high=0.0085
+.param res_span=0.004 gain_input=0.013 gain_low=0 gain_high=0.011
 .param search_first=0.012 search_ratio=0.7
 
 * phase lengths in bit cycles
 * The 200 updates are 80 coarse and 120 fine, one every second cycle for each
-* comparator, and the forced phase holds 10 updates of each.
-.param n_reset=8 n_raw=40 n_coarse=160 n_fine=240 n_hold=26 n_residual=48 n_forced=20 n_gain=32
+* comparator, and the forced phase holds 10 updates of each. Their shift reaches
+* about 9.6 mV at ff_cold, so the forced input and the gain ramp reach past it.
+.param n_reset=8 n_raw=40 n_coarse=160 n_fine=240 n_hold=26 n_residual=48 n_forced=20 n_gain=40
 .param t_raw={n_reset} t_coarse={t_raw+n_raw} t_fine={t_coarse+n_coarse} t_hold={t_fine+n_fine}
 .param t_residual={t_hold+n_hold} t_forced={t_residual+n_residual} t_gain={t_forced+n_forced}
 .param t_end={t_gain+n_gain}

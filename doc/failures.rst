@@ -476,3 +476,11 @@ Reach at ss_hot lost with the larger calibration capacitors
    0.84/8.7 um the -35 mV case left 0.10 mV, but at ff_cold the gain check's ten forced coarse
    updates moved the offset past the 8.5 mV that its ramp spans, and its reader refused the run
    (hold, 2026-12-25 00:46 to 00:54 UTC).
+
+Gain check out of range at ff_cold
+   With the coarse capacitors a third longer, the CI run of 2026-12-25 01:04 UTC (commit ac8319f)
+   lost 9 of its 50 mismatch runs at ff_cold: the ten forced coarse updates moved the offset past
+   the 8.5 mV that the gain ramp spans, and the hold bench's reader found no flip and failed. The
+   forced input is now 13 mV and the gain ramp spans 11 mV over 40 cycles in place of 8.5 mV over
+   32, so its resolution stays about 0.55 mV. All ten samples and both injected runs at ff_cold
+   then passed, with a coarse-derived reach of 73.5 to 86.9 mV (hold, 01:42 to 01:48 UTC).
