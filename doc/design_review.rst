@@ -42,7 +42,8 @@ Faults found in the plan
      - Cp at most 100 fF per side. The model reads the attenuation per corner from a short cdac run.
        The eight levels lie within +-1.1 V and gain error is reported.
      - Row ``top_parasitic`` (top_load bench at every corner) and the convert bench's levels and
-       gain error. The model and converter benches each take the attenuation from their own
+       gain error (its levels now span +-1.16 V, codes 5 to 1018 at the five corners, Change to
+       the converter bench's levels). The model and converter benches each take the attenuation from their own
        top-plate run with the comparators in reset, and row ``model_agreement`` holds the model's
        codes within 1 LSB of the transistors' (met at tt; the other corners not run yet).
    * - DR4
@@ -528,10 +529,15 @@ worked by hand.
        0.204 mV, at +1.174 V (code 1020) 0.1995 mV, and +1.178 V (code 1021) left 0.041 mV of
        residue. The convert bench's levels end at +-1.1 V (codes 35 to 988, 0.191 mV).
      - costs margin
-     - None yet. The kick predates the change, which did not move it. A DC input in the last
-       few codes at ss_cold calibrates each comparator about 0.2 mV off, inside the 0.5 mV of
-       ``residual_offset``. Reading these levels in CI needs two more conversions a corner.
-     - Open item ``short_kick_full_scale``.
+     - The kick predates the over-range change, which did not move it. The comparator clock
+       pair (Design failures, Comparator clocks gated by each other) took it under the limit:
+       the same levels on the extracted core at ss_cold read 0.1954 mV at -1.178 V (code 1),
+       0.1916 mV at -1.174 V (code 3), 0.1871 mV at +1.174 V (code 1020), and 0.1503 mV with
+       0.038 mV of residue at +1.178 V (code 1021) (converter deck with these levels and +-1.1,
+       +-0.5 V, 2026-12-25 02:21 to 02:34 UTC, the tree of commit 6462151 with those levels). The
+       convert bench's eight levels now span +-1.16 V (Change to the converter bench's levels).
+     - Row ``short_kick`` at every corner, whose levels now reach codes 5 to 9 from either end;
+       the last four codes are not converted in CI.
    * - R6-2
      - While every conversion saturates, no update holds the calibration, and its nodes drift by
        leakage with no limit in time. At ff_hot, with calp at 1.40 V and caln at 1.00 V (the
@@ -726,3 +732,18 @@ the same residuals, steps, reach and droop to four digits at 7 and at 20, with t
 0.06 to 0.08 mV apart. The controller passed the logic and reset benches, never drives both
 comparator clocks high, and ends each pump pulse about 0.3 ns after its comparator clock's
 controller edge at ss_cold, so the pair cannot cut a pulse short.
+
+Change to the converter bench's levels
+--------------------------------------
+
+The architecture's convert bench converts eight DC levels evenly spaced over +-1.1 V, which keeps
+them clear of clipping (DR3) but leaves the calibrating firings after the last 35 codes at either
+end unjudged (R6-1). The bench now spaces its eight levels evenly over +-1.16 V. On the extracted
+core the level at -1.16 V reads code 7 at tt, 9 at ss_hot and ss_cold and 5 at ff_cold and ff_hot,
+and +1.16 V reads 1016, 1014, 1014, 1017 and 1018, so no level clips at any corner and a gain up
+to about 0.8 % above the fast corners' still leaves code 1 or more. With these levels the worst
+code error was 0.548 LSB, the model agreement 1 LSB, the short residue 0.035 mV (ff_cold) and
+the short kick 0.187 mV (ss_cold) (convert at the five corners, 2026-12-25 02:03 to 02:40 UTC,
+the tree of commit 6462151 with these levels). Levels at +-1.178 V would read about code 0 at the fast
+corners, where the calibrating firing moves no pump and would be judged by nothing. The
+conversions and their cost are unchanged.

@@ -19,7 +19,10 @@ from scola.waveforms import read_wrdata
 
 PERIOD = 15.38e-9
 CYCLES = 13
-LEVELS_V = np.linspace(-1.1, 1.1, 8)
+# Eight DC levels evenly spaced over +-1.16 V, codes 5 to 9 from either end at every corner, so
+# that the calibrating firings after the last codes are judged too (Design review, R6-1 and
+# the change to the converter bench's levels); +-1.178 V would read about code 0 at the fast corners
+LEVELS_V = np.linspace(-1.16, 1.16, 8)
 # Warm-up conversions 0.3 V beyond full scale, one on each comparator and of each sign, so that
 # every run converts through saturation
 WARMUP_LEVELS_V = np.array([1.5, -1.5])

@@ -30,7 +30,11 @@ falls, and each edge kicks the top plates. The clock driver gates each comparato
 other comparator's controller input, so the two edges reach the core about 30 ps apart at every
 corner for the routed controller's rise-to-fall skews of 9 to 81 ps, and their kicks cancel. The
 lag holds for skews up to about 100 ps, and the controller's own edges must stay within that
-(Design failures, Comparator clocks gated by each other; Design review, R8-5).
+(Design failures, Comparator clocks gated by each other; Design review, R8-5). The kick left grows
+toward the ends of the range: at ss_cold it reads 0.1954 mV at code 1 against the 0.2 mV of row
+short_kick (converter deck, 2026-12-25 02:21 to 02:34 UTC, the tree of commit 6462151 with levels
+at +-1.178, +-1.174, +-1.1 and +-0.5 V), and the convert bench's eight levels span +-1.16 V, codes
+5 to 9 from either end, so that CI judges it near full scale (Design review, R6-1).
 
 ## Block diagram
 
