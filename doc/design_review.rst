@@ -40,12 +40,14 @@ Faults found in the plan
        between corners, the model misses its agreement row and levels at +-1.2 V clip.
      - fatal to model agreement
      - Cp at most 100 fF per side. The model reads the attenuation per corner from a short cdac run.
-       The eight levels lie within +-1.1 V and gain error is reported.
+       The eight levels lie within +-1.16 V, clear of both ends at every corner, and gain error is
+       reported (Change to the converter bench's levels).
      - Row ``top_parasitic`` (top_load bench at every corner) and the convert bench's levels and
-       gain error (its levels now span +-1.16 V, codes 5 to 1018 at the five corners, Change to
-       the converter bench's levels). The model and converter benches each take the attenuation from their own
-       top-plate run with the comparators in reset, and row ``model_agreement`` holds the model's
-       codes within 1 LSB of the transistors' (met at tt; the other corners not run yet).
+       gain error. The converter bench fails when one of its eight levels reads code 0 or 1023 and
+       prints the nearest level's distance from the ends. The model and converter benches each
+       take the attenuation from their own top-plate run with the comparators in reset, and row
+       ``model_agreement`` holds the model's codes within 1 LSB of the transistors' at every
+       corner.
    * - DR4
      - The error budget left out the dither of the sign-sign loop and took the offset difference as
        uniform. At the row limits the total is 56.97 dB.
@@ -529,15 +531,16 @@ worked by hand.
        0.204 mV, at +1.174 V (code 1020) 0.1995 mV, and +1.178 V (code 1021) left 0.041 mV of
        residue. The convert bench's levels end at +-1.1 V (codes 35 to 988, 0.191 mV).
      - costs margin
-     - The kick predates the over-range change, which did not move it. The comparator clock
-       pair (Design failures, Comparator clocks gated by each other) took it under the limit:
-       the same levels on the extracted core at ss_cold read 0.1954 mV at -1.178 V (code 1),
-       0.1916 mV at -1.174 V (code 3), 0.1871 mV at +1.174 V (code 1020), and 0.1503 mV with
-       0.038 mV of residue at +1.178 V (code 1021) (converter deck with these levels and +-1.1,
-       +-0.5 V, 2026-12-25 02:21 to 02:34 UTC, the tree of commit 6462151 with those levels). The
-       convert bench's eight levels now span +-1.16 V (Change to the converter bench's levels).
-     - Row ``short_kick`` at every corner, whose levels now reach codes 5 to 9 from either end;
-       the last four codes are not converted in CI.
+     - None yet. Over the changes since commit f3caaed (the clock pair as finally sized, the
+       22 pF capacitors, the longer coarse capacitors and the controller's new registers), which
+       no run separates, the same levels on the extracted core at ss_cold came to read 0.1954 mV
+       at -1.178 V (code 1, residue +0.0086 mV), 0.1916 mV at -1.174 V (code 3), 0.1871 mV at
+       +1.174 V (code 1020) and 0.1503 mV at +1.178 V (code 1021, where 0.038 mV of residue
+       opposed the kick) (converter deck with these levels and +-1.1 and +-0.5 V, 2026-12-25
+       02:21 to 02:34 UTC, the tree of commit 6462151 with those levels). The residue depends on
+       where the input falls within its LSB and can take the last codes over the limit (R9-1).
+     - Open item ``short_kick_full_scale``. Row ``short_kick`` at every corner judges the
+       firings after codes 5 to 9 from either end, one end on each comparator (R9-2).
    * - R6-2
      - While every conversion saturates, no update holds the calibration, and its nodes drift by
        leakage with no limit in time. At ff_hot, with calp at 1.40 V and caln at 1.00 V (the
@@ -738,7 +741,8 @@ Change to the converter bench's levels
 
 The architecture's convert bench converts eight DC levels evenly spaced over +-1.1 V, which keeps
 them clear of clipping (DR3) but leaves the calibrating firings after the last 35 codes at either
-end unjudged (R6-1). The bench now spaces its eight levels evenly over +-1.16 V. On the extracted
+end unjudged (R6-1). The bench now spaces its eight levels evenly over +-1.16 V, the bound of the
+architecture's usable range, and fails when any of them reads code 0 or 1023. On the extracted
 core the level at -1.16 V reads code 7 at tt, 9 at ss_hot and ss_cold and 5 at ff_cold and ff_hot,
 and +1.16 V reads 1016, 1014, 1014, 1017 and 1018, so no level clips at any corner and a gain up
 to about 0.8 % above the fast corners' still leaves code 1 or more. With these levels the worst
@@ -747,3 +751,90 @@ the short kick 0.187 mV (ss_cold) (convert at the five corners, 2026-12-25 02:03
 the tree of commit 6462151 with these levels). Levels at +-1.178 V would read about code 0 at the fast
 corners, where the calibrating firing moves no pump and would be judged by nothing. The
 conversions and their cost are unchanged.
+
+Review of the converter bench's levels
+--------------------------------------
+
+The change to the converter bench's levels was reviewed, against its parent commit 6462151, by a
+reviewer who had no part in it. The review read the specification, the architecture (its convert
+bench row and top-plate budget), the architecture's design review (DR3, R5-1), Known here, and in
+the project the rows DR3, R5-1 and R6-1 and the section above, the converter bench, the linearity
+code, the converter bench's tests, both sign-off configurations (rows convert, convert_tt,
+gain_error, model_agreement, short_residue, short_kick and saturated_updates), the open items,
+the README, the datasheet's full-scale and open-item parts, and the Design failures notes on the
+calibrating kick. It read the logs of the runs that the change cites. It ran one simulation: the
+convert bench at ss_cold on the extracted core, one thread, no mismatch samples, on the tree of
+commit 469b3b9 with the eight levels replaced by +1.179, -1.178, +1.178, +1.179, -1.176, -1.176,
+-1.178 and +1.1775 V, so that comparator A calibrates after the first, third, fifth and seventh
+and B after the others (2026-12-25 02:45 to 03:01 UTC). It read codes 1022, 1, 1022, 1022, 2, 2,
+1 and 1021. The clipping margins under a larger gain were worked by hand with the bench's own
+best-fit code. In the cited runs no level clipped, the kick at +-1.16 V was largest at ss_cold
+(0.1867 mV, against 0.0975 mV at ff_cold and less at the other corners), and neither code error
+nor model agreement grew toward the ends. No other corner, mismatch sample, test or sign-off run
+was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9-1
+     - R6-1 was closed on row readings that contain the short's residue as well as the kick.
+       With the residue taken out, the kick at ss_cold is 0.1855 to 0.1881 mV at codes 1, 2 and
+       1022 on both comparators and 1021 on B (the review's run), and the row adds the residue
+       with its sign. The residue depends on where the input lies within its LSB. It ran from
+       -0.0159 to +0.0325 mV in the review's run and reached +0.0382 mV at +1.178 V (code 1021,
+       run of 02:21 UTC). B read 0.1553 mV at +1.1775 V, where +0.0325 mV of residue opposed the
+       kick, and A read 0.1955 mV at +1.178 V, where -0.0100 mV added to it. The largest residue
+       seen, at the top of code 1's LSB where it adds to the kick, would give a calibrating bias
+       of about 0.22 mV (estimate from these runs).
+     - costs margin
+     - None built. R6-1 and its open item stay open. The kick near full scale could be judged
+       with levels stepped across one LSB at codes 1 to 2 and 1021 to 1022, or printed with the
+       residue removed and held with the largest residue that ``short_residue`` allows. Either
+       way the margin under 0.2 mV at ss_cold (about 0.012 mV by kick alone) must also cover
+       mismatch, which no converter run includes.
+     - Open item ``short_kick_full_scale``.
+   * - R9-2
+     - CI judges less of the range than R6-1 and the README said. At ss_cold and ss_hot the
+       +-1.16 V levels read codes 9 and 1014, so the firings after codes 1 to 8 and 1015 to 1022
+       are not converted, and each end is judged on one comparator only (A after -1.16 V and B
+       after +1.16 V). At ss_cold the row read 0.1867 mV at code 9, while code 1 read 0.1954 and
+       0.1957 mV on A and B, so a rise of the kick between 2.2 % and 7.1 % fails at code 1 and
+       still passes CI. The residue also makes the row's reading follow where each level falls
+       within its LSB: a gain change of 0.1 % moves the level at code 9 by about half an LSB and
+       can change the reading by up to about 0.03 mV either way.
+     - hides a fault
+     - The documents give the codes left out at each corner: below code 5 at the fast corners, 7
+       at tt and 9 at the slow corners, and above codes 1014 to 1018. Placing each end level from
+       the corner's own attenuation at codes 1 to 2 and 1021 to 1022 and converting each end on
+       both comparators is not built.
+     - Open item ``short_kick_full_scale``.
+   * - R9-3
+     - The bench did not fail when one of its eight levels saturated. A saturated level is left
+       out of ``short_residue`` and ``short_kick`` and moves no pump, so ``saturated_updates``
+       stays 0. At ff_hot (codes 5 to 1018, gain error 2.379 %), a gain 1.0 to 1.8 % above the
+       run's puts both +-1.16 V levels at 0 and 1023, while the best fit reads a code error of
+       0.46 to 1.99 LSB and ``convert`` passes (hand calculation with the bench's best-fit code on
+       the run's codes). ``short_kick`` would then judge only +-0.83 V.
+     - hides a fault
+     - The converter bench fails, naming the level and its code, when any of the eight levels
+       reads 0 or 1023, and prints the nearest level's distance in codes from the ends.
+     - The converter bench's tests (a level at code 0 and at 1023) and ``convert`` at every
+       corner.
+   * - R9-4
+     - The documents stated the change's evidence inexactly. DR3's fix still said that the eight
+       levels lie within +-1.1 V, and its cover that model agreement was met at tt only. R6-1's
+       fix credited the comparator clock pair, while the open item that the change removed had
+       recorded 0.206 and 0.202 mV at codes 1 and 3 with the pair. The drop to 0.1954 and
+       0.1916 mV came with the pair's final sizing, the 22 pF capacitors, the longer coarse
+       capacitors and the new controller registers, with no run that separates them. R6-1 gave
+       0.1503 mV at code 1021 without saying that 0.038 mV of residue opposed the kick there.
+     - misleads
+     - DR3 and R6-1 are rewritten with the levels at +-1.16 V, the model agreement at every
+       corner, the changes credited together, and the kick and residue apart.
+     - Not covered. No check reads the documents.

@@ -252,6 +252,23 @@ def check_warmup(codes):
                          "on each comparator")
 
 
+def check_levels(codes):
+    """Codes from the nearest end of the range; a level at code 0 or 1023 fails.
+
+    A saturated level moves no pump, so its calibrating firing would drop out of the kick
+    and residue rows unnoticed.
+    """
+    codes = np.asarray(codes)
+    if codes.size != len(LEVELS_V):
+        raise ValueError(f"{codes.size} codes for {len(LEVELS_V)} levels")
+    clipped = np.flatnonzero(np.isin(codes, FULL_SCALE_CODES))
+    if clipped.size:
+        index = clipped[0]
+        raise ValueError(f"the level at {LEVELS_V[index]:+.4f} V read code {codes[index]}, so its calibrating "
+                         "firing moved no pump and was not judged")
+    return int(min(codes.min(), FULL_SCALE_CODES[1] - codes.max()))
+
+
 def short_residues(time, vectors, edges):
     """Top-plate difference at each calibrating edge, in volts."""
     return np.interp(edges, time, vectors["top_p"]) - np.interp(edges, time, vectors["top_n"])
@@ -399,6 +416,7 @@ def main():
         print(f"convert: {level:+.4f}  {code}")
     slope = check_slope(LEVELS_V, codes)
     print(f"convert: slope {slope:.1f} codes/V")
+    print(f"convert: nearest level {check_levels(codes)} codes from either end")
     print(f"code_error_lsb = {code_error_lsb(LEVELS_V, codes):.3f}")
     print(f"gain_error_pct = {gain_error_pct(LEVELS_V, codes):.3f}")
     print(f"short_residue_mv = {worst_residue(residues[pumped]):.5f}")

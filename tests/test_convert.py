@@ -245,6 +245,25 @@ def test_warm_up_that_did_not_saturate_both_ways_fails(codes):
         convert.check_warmup(codes)
 
 
+def test_levels_clear_of_the_ends_give_their_margin():
+    assert convert.check_levels([9, 152, 296, 439, 583, 727, 871, 1014]) == 9
+    assert convert.check_levels([5, 150, 294, 439, 584, 729, 874, 1020]) == 3
+
+
+@pytest.mark.parametrize("end", [0, 1023])
+def test_saturated_level_fails(end):
+    codes = [5, 150, 294, 439, 584, 729, 874, 1018]
+    codes[0 if end == 0 else -1] = end
+    print(f"checking that a level at code {end} fails")
+    with pytest.raises(ValueError, match=f"read code {end}"):
+        convert.check_levels(codes)
+
+
+def test_wrong_number_of_levels_fails():
+    with pytest.raises(ValueError, match="7 codes for 8 levels"):
+        convert.check_levels([5, 150, 294, 439, 584, 729, 874])
+
+
 def test_warm_up_converts_beyond_full_scale_on_each_comparator():
     levels = convert.input_levels()
     # conversion 0 calibrates A and conversion 1 calibrates B

@@ -31,10 +31,11 @@ other comparator's controller input, so the two edges reach the core about 30 ps
 corner for the routed controller's rise-to-fall skews of 9 to 81 ps, and their kicks cancel. The
 lag holds for skews up to about 100 ps, and the controller's own edges must stay within that
 (Design failures, Comparator clocks gated by each other; Design review, R8-5). The kick left grows
-toward the ends of the range: at ss_cold it reads 0.1954 mV at code 1 against the 0.2 mV of row
-short_kick (converter deck, 2026-12-25 02:21 to 02:34 UTC, the tree of commit 6462151 with levels
-at +-1.178, +-1.174, +-1.1 and +-0.5 V), and the convert bench's eight levels span +-1.16 V, codes
-5 to 9 from either end, so that CI judges it near full scale (Design review, R6-1).
+toward the ends of the range. The convert bench's eight levels span +-1.16 V, codes 5 to 9 from
+either end, where row short_kick reads at most 0.187 mV at ss_cold. At codes 1 and 2 the kick alone
+reads about 0.188 mV there, and with the short's residue at its worst place within the LSB the
+calibrating bias is estimated at about 0.22 mV, over the row's 0.2 mV. That stays an open item
+(`short_kick_full_scale`, Design review R6-1 and R9-1).
 
 ## Block diagram
 
