@@ -72,10 +72,13 @@ rca clk_a clk_a_src 50
 rcb clk_b clk_b_src 50
 
 * pump pulses, 200 updates each, then the forced coarse updates for the gain check
-vpa1 pa_mid 0 pulse(0 {vdd} {(t_coarse+0.5)*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} {(n_coarse+n_fine)/2})
-vpa2 pump_a_src pa_mid pulse(0 {vdd} {(t_forced+0.5)*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} {n_forced/2})
-vpb1 pb_mid 0 pulse(0 {vdd} {(t_coarse+1.5)*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} {(n_coarse+n_fine)/2})
-vpb2 pump_b_src pb_mid pulse(0 {vdd} {(t_forced+1.5)*tbit} 0.1n 0.1n {0.5*tbit-0.1n} {2*tbit} {n_forced/2})
+* Each pulse ends 0.1 cycle before the other comparator's clock rises. In the converter no
+* comparator fires as a pump pulse falls, and here a falling pump edge on every firing of the
+* other comparator moved its balance by 0.6 mV.
+vpa1 pa_mid 0 pulse(0 {vdd} {(t_coarse+0.5)*tbit} 0.1n 0.1n {0.4*tbit-0.1n} {2*tbit} {(n_coarse+n_fine)/2})
+vpa2 pump_a_src pa_mid pulse(0 {vdd} {(t_forced+0.5)*tbit} 0.1n 0.1n {0.4*tbit-0.1n} {2*tbit} {n_forced/2})
+vpb1 pb_mid 0 pulse(0 {vdd} {(t_coarse+1.5)*tbit} 0.1n 0.1n {0.4*tbit-0.1n} {2*tbit} {(n_coarse+n_fine)/2})
+vpb2 pump_b_src pb_mid pulse(0 {vdd} {(t_forced+1.5)*tbit} 0.1n 0.1n {0.4*tbit-0.1n} {2*tbit} {n_forced/2})
 rpa pump_a pump_a_src 50
 rpb pump_b pump_b_src 50
 

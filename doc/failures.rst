@@ -484,3 +484,17 @@ Gain check out of range at ff_cold
    forced input is now 13 mV and the gain ramp spans 11 mV over 40 cycles in place of 8.5 mV over
    32, so its resolution stays about 0.55 mV. All ten samples and both injected runs at ff_cold
    then passed, with a coarse-derived reach of 73.5 to 86.9 mV (hold, 01:42 to 01:48 UTC).
+
+Hold bench balance moved by the other comparator's pump edge
+   The CI run of 2026-12-25 03:09 UTC (commit edd946e) failed row residual_offset with 0.6043 mV
+   on comparator A at tt sample 2 and ff_hot sample 8, and eight of its 50 offset differences
+   passed 0.4 mV. In the hold bench both comparators calibrate on alternate cycles, and each pump
+   pulse fell exactly as the other comparator's clock rose. Through the fine phase A dithered
+   about a balance that held only while that edge kicked its firings, and once the pumps stopped
+   it decided low at zero input all through the 400 ns hold and flipped between +0.52 and
+   +0.69 mV on the residual ramp. In the converter the pump pulse falls at the start of the
+   sampling cycle, where neither comparator fires. Each pulse in the hold bench now ends 0.1
+   cycle before the other comparator's clock edge: the same runs read -0.0625 and -0.1458 mV at
+   tt sample 2 and 0.2709 and 0.0208 mV at ff_hot sample 8, and tt with +22 mV injected read the
+   same residuals as before (hold decks of the CI run with the shorter pulses, 2026-12-25 04:37
+   to 04:52 UTC).
