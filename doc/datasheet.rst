@@ -13,7 +13,8 @@ pair one step against the decision. A synchronous controller runs the 13-cycle c
 Every figure in this datasheet names its source: the model (numpy, with parameters from block
 simulations at the same corner), the extracted layout of the comparator core, the schematics of
 the other blocks, or the routed controller. Unless a figure names another run, it comes from
-the CI run of 2026-12-24 19:23 UTC at commit ac7e5d8 (``.ci/run`` on a fresh clone).
+the CI run of 2026-12-25 04:51 UTC at commit a10f959 (``.ci/run`` on a fresh clone), which
+ended SIGNOFF FAIL on row offset_difference alone (see Not yet verified).
 
 Summary
 -------
@@ -31,25 +32,25 @@ Summary
      - 5 MS/s (13 cycles of a 65 MHz clock)
      -
    * - Full scale
-     - 2.4 Vpp differential nominal, 2.343 to 2.363 Vpp effective
+     - 2.4 Vpp differential nominal, 2.344 to 2.363 Vpp effective
      - common mode 0.9 V; effective full scale from the gain error at each corner (transistors)
    * - SNDR near Nyquist, -1 dBFS
-     - 60.09 dB worst (ff_hot), 60.47 dB best
+     - 60.15 dB worst (ff_hot), 60.64 dB best
      - every corner (model)
    * - Comparator noise
-     - 0.293 mV rms
+     - 0.291 mV rms
      - ss_hot, estimate from .noise (extracted core)
    * - Residual offset after calibration
-     - 0.271 mV, worst of 10 mismatch samples
+     - 0.479 mV, worst of 10 mismatch samples
      - every corner, noiseless transient (extracted core)
    * - Power
-     - 226.7 uW
+     - 247.2 uW
      - tt, 5 MS/s, controller and reference charge included (transistors)
    * - Supply, temperature
      - 1.71 to 1.89 V, -40 to 125 C
      -
    * - Area
-     - about 0.055 mm2 (estimate)
+     - about 0.062 mm2 (estimate)
      - see Area
 
 Pins
@@ -78,7 +79,8 @@ Pins
      - 65 MHz bit clock, 50 % duty
    * - rst_n
      - input
-     - active low, asserted asynchronously, released on clk
+     - active low, asserted asynchronously, released on clk; hold it low for at least 8 clock
+       cycles, which bring the calibration nodes to vref
    * - data[9:0]
      - output
      - offset-binary code, 512 at zero input
@@ -119,42 +121,57 @@ release passes a two-stage synchronizer. data is held between two valid strobes,
 it on any edge of that interval.
 
 The controller's budgets are 2.0 ns from clk to the comparator, sample, short, pump and coarse
-controls and 2.4 ns to the DAC controls. The routed controller misses them by up to 0.04 ns at the
-kit's ss_100C_1v60 Liberty and by up to 0.23 ns at ss_n40C_1v60 (see Controller). The converter's
-benches use the routed controller's own clock-to-output delays at each corner (flow/delays.toml),
-so the converter's figures include them.
+controls and 2.4 ns to the DAC controls, and the routed controller meets them at its three Liberty
+corners (see Controller). The converter's benches use the routed controller's own clock-to-output
+delays at each corner (flow/delays.toml), so the converter's figures include them.
+
+At every handover one comparator's clock rises as the other's falls, and each edge kicks the top
+plates. The clock driver gates each comparator clock low by the other comparator's controller
+input, so the two edges reach the core about 30 ps apart and their kicks cancel in the
+calibrating firing. The controller's comparator clocks must stay within about 100 ps of each
+other for that (Design review, R8-5); the routed skews are 9 to 81 ps. What is left of the kick
+grows with the code's distance from mid-scale and is largest at ss_cold. Row short_kick reads it
+at every corner with levels at +-1.16 V, codes 5 to 9 from either end. In the last few codes the
+calibrating firing's bias can exceed the row's 0.2 mV (see Not yet verified).
 
 Calibration
 -----------
 
 Start-up
-   After rst_n is released, each comparator's calibration nodes start at vref, and each
+   After rst_n has been low for at least 8 clock cycles and is released, each comparator's
+   calibration nodes start at vref, and each
    comparator takes its first 80 updates with the coarse step and the rest with the fine step.
    A comparator updates once every two conversions (400 ns), so the coarse window lasts 32 us.
    The hold bench starts with the calibration nodes at ground, goes through the core's own reset,
    and takes 200 updates of each comparator (80 us). Over 10 mismatch samples at every corner the
-   residual offset is then at most 0.271 mV and the two comparators differ by at most
-   0.250 mV (extracted core). The calibration reaches at least 53.5 mV, five
-   times the 7 mV raw offset sigma that raw_offset_sigma_a and raw_offset_sigma_b hold. Leave
-   80 us after reset before you rely on the full accuracy.
+   residual offset is then at most 0.479 mV (extracted core). The two comparators differ by at
+   most 0.583 mV in 49 of the 50 samples, and by 0.917 mV at ff_cold sample 8, over the 0.7 mV
+   of offset_difference (see Not yet verified). Estimated from its steps at the calibrated point,
+   the calibration reaches at least 38.5 mV, and the hold bench run with 35 mV injected either
+   way, five times the 7 mV raw offset sigma that raw_offset_sigma_a and raw_offset_sigma_b hold,
+   cancelled it to 0.35 mV or less at the five corners (make reach, 2026-12-25 00:55 to 01:02 UTC,
+   commit aeaf41e, before the hold bench's pump pulses were shortened). Leave 80 us after reset before you rely on the full accuracy.
 
 Tracking
    In steady state each comparator moves one fine step every 400 ns against its own decision on
-   the shorted plates. The fine step is 0.145 to 0.200 mV at the input (model's pump run), so a
-   drift of up to about 0.36 mV per us can be followed. With comparator noise the offset dithers
-   about its balance with an rms of 0.163 to 0.195 mV (model, 10240 updates), and it reaches
-   0.56 to 0.73 mV at its largest, which is over the 0.5 mV of the residual offset row (see Not
-   yet verified).
+   the shorted plates. The fine step is 0.056 to 0.101 mV at the input near balance (hold bench,
+   extracted core) and smaller far from it, so a drift of up to about 0.12 mV per us can be
+   followed. The model uses its schematic pump run's 0.071 to 0.097 mV. With comparator noise the
+   offset dithers about its balance with an rms of 0.106 to 0.123 mV (model, 10240 updates). It
+   reaches 0.36 to 0.47 mV at its largest, and the two comparators differ by at most 0.55 to
+   0.63 mV.
 
 Over range
    A conversion whose code is 0 or 1023 moves no pump, because the short cannot settle a top
    plate difference of more than a few LSB before the calibrating firing. The skipped update does
-   not count toward the 80 coarse updates. While the input stays over range the calibration
-   holds and its offset drifts with the leakage of the calibration nodes. Near the balance of a
-   small offset the drift is 0.011 mV in 1 ms, and at ff_hot a comparator balanced against a
-   35 mV raw offset drifts 0.33 to 0.94 mV in 1 ms (cal_pump schematic, Design review R6-2).
-   When the input returns, the offset recovers at one fine step per 400 ns, so a drift of
-   0.94 mV is taken back in about 7 updates (2.8 us) at the smallest fine step, 0.145 mV.
+   not count toward the 80 coarse updates. While the input stays over range no update is made,
+   and each comparator's offset drifts with the leakage of its calibration nodes. A comparator
+   balanced against a 35 mV raw offset drifts at most 0.026 mV in 1 ms at the five corners (row
+   overrange_drift, extracted core). The drift grows faster than the time: at ff_hot it is
+   0.088 mV after 10 ms, 1.1 mV after 100 ms and 25 mV after 1 s (drift deck lengthened,
+   2026-12-25 00:12 UTC, commit 9e4c996). When the input returns, the offset recovers at one fine
+   step per 400 ns, about 0.03 mV at that balance, so 100 ms of over-range is taken back in about
+   12 us and 1 s in about 0.3 ms, with codes up to 11 LSB off meanwhile (Design review, R8-2).
 
 Full scale
    Top-plate sampling divides every DAC step by 1 + Cp/Carray, so the codes grow by the gain
@@ -168,20 +185,20 @@ Full scale
         - Gain error (transistors)
         - Effective full scale
       * - tt
-        - +1.926 %
-        - 2.355 Vpp
+        - +1.933 %
+        - 2.354 Vpp
       * - ss_hot
-        - +1.563 %
+        - +1.546 %
         - 2.363 Vpp
       * - ff_cold
-        - +2.335 %
-        - 2.345 Vpp
+        - +2.253 %
+        - 2.347 Vpp
       * - ss_cold
-        - +1.554 %
-        - 2.363 Vpp
+        - +1.588 %
+        - 2.362 Vpp
       * - ff_hot
-        - +2.433 %
-        - 2.343 Vpp
+        - +2.379 %
+        - 2.344 Vpp
 
 Electrical characteristics
 --------------------------
@@ -214,37 +231,37 @@ and converts three records of 4096 samples of a -1 dBFS tone at 1755/4096 of the
      - SFDR (dB)
      - Steady offset rms (mV)
    * - tt
+     - 60.36
+     - 9.73
+     - 82.9
+     - 0.116
+   * - ss_hot
+     - 60.26
+     - 9.72
+     - 82.6
+     - 0.116
+   * - ff_cold
+     - 60.55
+     - 9.77
+     - 82.6
+     - 0.123
+   * - ss_cold
+     - 60.64
+     - 9.78
+     - 82.2
+     - 0.106
+   * - ff_hot
      - 60.15
      - 9.70
-     - 82.7
-     - 0.183
-   * - ss_hot
-     - 60.10
-     - 9.69
-     - 83.7
-     - 0.175
-   * - ff_cold
-     - 60.35
-     - 9.73
-     - 82.2
-     - 0.195
-   * - ss_cold
-     - 60.47
-     - 9.75
-     - 83.0
-     - 0.163
-   * - ff_hot
-     - 60.09
-     - 9.69
-     - 82.0
-     - 0.180
+     - 82.8
+     - 0.120
 
 .. image:: model_spectrum.png
 
 .. image:: model_linearity.png
 
 The plots come from ``make plots`` (the model at ss_hot and the hold bench at tt with +22 mV
-injected, 2026-12-24 20:23 to 20:36 UTC, commit ac7e5d8). The DNL and INL come from a slow ramp
+injected, 2026-12-25 04:52 to 05:02 UTC, commit a10f959). The DNL and INL come from a slow ramp
 through the model with 200 points a code. The model's parameters there are those of its own run at
 ss_hot, whose SNDR equals the CI run's.
 
@@ -258,11 +275,11 @@ The controller ``rtl/sar_logic.sv`` is placed and routed by the kit's stock Open
 on sky130hd at 65 MHz (``make flow``). It is timed and repaired at three Liberty corners with a
 5 % derate: ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95. There is no Liberty at 1.71 V, so the
 slow corners are pessimistic in supply. The input delay of cmp_a and cmp_b is the controller's
-own 2.0 ns budget to clk_a and clk_b, plus 0.17 ns of clock driver and the core's 3.80 ns decision
+own 2.0 ns budget to clk_a and clk_b, plus 0.18 ns of clock driver and the core's 3.80 ns decision
 time at ss_cold.
 
 The slack, violations and CPU time come from the CI run's flow bench, and the delays from
-flow/delays.toml (flow run of 2026-12-24 18:57 UTC, which the CI run's flow reproduced exactly).
+flow/delays.toml (flow run of 2026-12-25 00:08 UTC, which the CI run's flow reproduced).
 
 .. list-table::
    :header-rows: 1
@@ -270,17 +287,17 @@ flow/delays.toml (flow run of 2026-12-24 18:57 UTC, which the CI run's flow repr
    * - Figure
      - Value
    * - Worst setup slack, 5 % derate
-     - -0.229 ns at ss_n40C_1v60, -0.038 ns at ss_100C_1v60 (open)
+     - +0.270 ns at ss_n40C_1v60, +0.417 ns at ss_100C_1v60
    * - Worst hold slack, 5 % derate
-     - +0.096 ns
+     - +0.109 ns
    * - Violations after detailed routing
      - 0
    * - Clock to clk_a and clk_b, latest edge, no derate
-     - 0.80 ns (tt), 1.52 ns (ss_100C_1v60), 1.61 ns (ss_n40C_1v60), 0.53 ns (ff_n40C_1v95)
+     - 0.65 ns (tt), 1.23 ns (ss_100C_1v60), 1.31 ns (ss_n40C_1v60), 0.43 ns (ff_n40C_1v95)
    * - Clock edge to the DAC controls, latest edge, no derate
-     - 1.21 ns (tt), 2.28 ns (ss_100C_1v60), 2.45 ns (ss_n40C_1v60), 0.81 ns (ff_n40C_1v95)
+     - 0.95 ns (tt), 1.80 ns (ss_100C_1v60), 1.95 ns (ss_n40C_1v60), 0.63 ns (ff_n40C_1v95)
    * - Flow CPU time
-     - 372 s user
+     - 267 s user
 
 Its self-checking bench runs in Verilator. It converts scripted codes, constant comparator
 outputs and levels through a comparator model, and the numpy model's own conversions of 260
@@ -298,7 +315,7 @@ Area
      - Area (um2)
      - Source
    * - Comparator core (both comparators, pumps and calibration capacitors)
-     - 24205 (77.70 x 311.52 um)
+     - 31532 (93.70 x 336.52 um)
      - drawn layout (make layout)
    * - Controller
      - 8647 (92.99 x 92.99 um die), 7848 (core)
@@ -311,7 +328,7 @@ Area
      - about 6000
      - estimate: twice the gate and capacitor area of their devices, 2950 um2 from their netlists
    * - Whole block
-     - about 55000
+     - about 62000
      - sum of the above, before the top-level wiring
 
 Only the comparator core is drawn. The other estimates are not from a layout and can be off by a
@@ -330,16 +347,16 @@ for two conversions at tt, 5 MS/s.
      - Power (uW)
      - Blocks
    * - avdd
-     - 80.96
+     - 81.74
      - comparators, pumps, bootstrapped switches
    * - dvdd
-     - 112.52
+     - 132.38
      - controller, clock drivers, DAC driver first stages
    * - vref
-     - 33.24
+     - 33.07
      - DAC drivers' output stages and reference charge
    * - Total
-     - 226.72
+     - 247.19
      -
 
 The benches do not split avdd between the comparators, pumps and bootstrapped switches, so the
@@ -351,7 +368,7 @@ Layout
 .. image:: cmp_core_layout.png
 
 The comparator core is the one drawn block: both comparators with their calibration pairs,
-charge pumps and 10 pF calibration capacitors. It passes DRC in KLayout and Magic and LVS in
+charge pumps and 22 pF calibration capacitors. It passes DRC in KLayout and Magic and LVS in
 Netgen, and every bench that includes the core simulates its extracted capacitances.
 
 Calibration in the hold bench
@@ -361,7 +378,7 @@ Calibration in the hold bench
 
 The plot shows each comparator's input offset after each update, from the zero state with
 +22 mV injected at the input, read from the hold bench at tt (extracted core, nominal sample,
-``make plots``, 2026-12-24 20:23 to 20:36 UTC, commit ac7e5d8). The offset is referred to the input
+``make plots``, 2026-12-25 04:52 to 05:02 UTC, commit a10f959). The offset is referred to the input
 with the gain that the run measures at the calibrated point, so the early coarse updates read only
 roughly.
 
@@ -375,26 +392,20 @@ These items stand open in ``signoff/pending``:
 
    * - Item
      - What is open
-   * - ``short_residue``, ``short_kick``
-     - With the routed controller's delays, X's rising and Y's falling clock at 12 T are 76 ps
-       apart at ss_cold, and the calibrating firing sees 0.096 mV at its edge and a mean kick of
-       0.234 mV at +-1.1 V, over 0.05 and 0.2 mV. A DC input near full scale at ss_cold then
-       calibrates each comparator about 0.2 mV off.
-   * - ``model_steady_peak``, ``model_steady_difference_peak``
-     - With noise, each loop's offset reaches 0.56 to 0.73 mV at its peak and the two comparators
-       differ by up to 1.07 mV, over 0.5 and 0.7 mV, although the rms is under 0.2 mV. The model
-       meets both with a fine step near 0.08 mV, against the pump's 0.145 to 0.200 mV.
-   * - ``logic_setup_slack``
-     - The routed controller misses its 2.0 and 2.4 ns output budgets by up to 0.23 ns at the
-       kit's ss_n40C_1v60 Liberty.
+   * - ``offset_difference``
+     - At ff_cold sample 8 the hold bench left the two comparators 0.917 mV apart, over the
+       0.7 mV limit. At ff_cold comparator A settles about 0.44 mV off in four of ten samples, and
+       the cause is not found yet.
    * - ``short_kick_full_scale``
-     - A conversion in the last few codes at ss_cold moves a pump with a kick just over 0.2 mV
-       (Design review R6-1).
-   * - ``overrange_drift``
-     - While the input stays over range, a comparator calibrated against a large raw offset drifts
-       up to 0.94 mV in 1 ms at ff_hot (Design review R6-2).
+     - In the last few codes at ss_cold the calibrating firing sees a kick of about 0.188 mV plus
+       the short's residue, which depends on where the input falls within its LSB. The bias is
+       estimated at up to about 0.22 mV against the 0.2 mV of short_kick (Design review, R6-1
+       and R9-1), so a DC input held there calibrates each comparator about 0.2 mV off, inside
+       the 0.5 mV of residual_offset.
    * - ``switching_stress``
      - With 100 ps edges at ff_cold, about 90 core devices see up to 2.047 V at switching edges,
        over the 1.95 V rule for 1.8 V devices.
    * - ``ci_cpu_time``
      - The sign-off run takes more CPU time than a 2-core CI machine allows.
+
+The over-range drift beyond 1 ms is not held by any row (Design review, R8-2).

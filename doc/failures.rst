@@ -492,8 +492,8 @@ Hold bench balance moved by the other comparator's pump edge
    pulse fell exactly as the other comparator's clock rose. Through the fine phase A dithered
    about a balance that held only while that edge kicked its firings, and once the pumps stopped
    it decided low at zero input all through the 400 ns hold and flipped between +0.52 and
-   +0.69 mV on the residual ramp. In the converter the pump pulse falls at the start of the
-   sampling cycle, where neither comparator fires. Each pulse in the hold bench now ends 0.1
+   +0.69 mV on the residual ramp. In the converter the pump pulse falls at the start of the next
+   conversion's cycle 0, in which neither comparator fires. Each pulse in the hold bench now ends 0.1
    cycle before the other comparator's clock edge: the same runs read -0.0625 and -0.1458 mV at
    tt sample 2 and 0.2709 and 0.0208 mV at ff_hot sample 8, and tt with +22 mV injected read the
    same residuals as before (hold decks of the CI run with the shorter pulses, 2026-12-25 04:37

@@ -124,11 +124,12 @@ that includes the core simulates its extracted layout.
 ## Results
 
 The datasheet (doc/datasheet.rst) gives every row of the specification and of the project's own
-configuration with its limit, worst value, corner and source, from the CI run of 2026-12-24
-19:23 UTC at commit ac7e5d8. It also gives the
+configuration with its limit, worst value, corner and source, from the CI run of 2026-12-25
+04:51 UTC at commit a10f959. It also gives the
 model's figures at each corner, the routed controller's timing and area, power, the calibration's
-start-up and tracking, the plots and what is not yet verified. Its verdict was SIGNOFF OPEN, with
-only the items of `signoff/pending` failing.
+start-up and tracking, the plots and what is not yet verified. That run ended SIGNOFF FAIL on row
+offset_difference alone, 0.917 mV against 0.7 mV at ff_cold sample 8, which now stands in
+`signoff/pending`. No CI run has been made since that entry was added.
 
 The model (`scola/model.py`) converts a sequence of inputs as the transistors and the controller
 do, with parameters that its bench takes from short block runs at each corner, and gives the SNDR
@@ -149,36 +150,32 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 ### CPU time
 
 Each `signoff run` is timed by `make check` and runs as many benches at a time as the machine has
-cores. In the CI run of 2026-12-24 19:23 UTC at commit ac7e5d8, on eight cores,
-`signoff/cmp_core.toml` used 60 s of user CPU, and `signoff/scola.toml` 15987 s of user and
-120 s of system CPU (2410 s wall), 267.5 minutes of user CPU in all against the 170 minutes that a
-2-core CI machine allows. `.ci/run` took 41 minutes of wall time. The open items hold the excess.
-The runs of each bench, summed from their run folders' file times:
+cores. In the CI run of 2026-12-25 04:51 UTC at commit a10f959, on eight cores,
+`signoff/cmp_core.toml` used 179 s of user CPU, and `signoff/scola.toml` 34221 s of user and
+172 s of system CPU (5025 s wall), 573.3 minutes of user CPU in all against the 170 minutes that a
+2-core CI machine allows. `.ci/run` took 86 minutes of wall time. A `make plots` run shared the
+machine for its first ten minutes. The open items hold the excess. The runs of each bench, summed
+from their run folders' file times:
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| hold | 60 | 10732 |
-| convert | 5 | 1875 |
-| sampler | 5 | 1122 |
-| loop | 2 | 785 |
-| sampler_stress | 5 | 375 |
-| flow | 1 | 335 (372 s of user CPU on two threads) |
-| model | 5 | 222 |
-| power | 1 | 216 |
-| driver_settle, logic, switch_ron, short, top_load, noise, cdac_units | 25 | 191 |
-| core_decision (cmp_core.toml) | 5 | 61 |
+| hold | 60 | 24382 |
+| convert | 5 | 4629 |
+| sampler | 5 | 1618 |
+| loop | 2 | 1443 |
+| sampler_stress | 5 | 861 |
+| model | 5 | 489 |
+| power | 1 | 373 |
+| flow | 1 | 222 (267 s of user CPU) |
+| switch_ron, short, driver_settle, logic, top_load, drift, noise, cdac_units | 30 | 363 |
+| core_decision (cmp_core.toml) | 5 | 146 |
 
-The planted faults took 121 s of wall time more, the model's fault rerunning the model at five
-corners. The model, its fault and the flow together add about 13 minutes of CPU. The hold deck
-did not change since the CI run of 2026-12-24 15:34 UTC at commit 5f81fe8, where its 60 runs took
-9109 s and the whole run 218.9 minutes; here they took 18 % longer, while the flow's two threads
-and more benches shared the eight cores, which was not traced further. The best figure, 180.2
-minutes, came from an earlier session's CI run at four runs at a time (commit 066727d) on a
-faster machine.
-
-The hold runs take about 150 to 180 s each here. Their 400 update cycles hold four fifths of the
-solver's points, because every pump pulse needs about 40 steps of its own (Design failures, Hold
-on the extracted core over the CI time budget).
+The machine of that run is about twice as slow as the one of the earlier sessions. One hold run
+on one thread, alone on the machine, took 253 to 315 s of user CPU (2026-12-25 04:30 to 04:52
+UTC), and in the CI run 406 s on average. The best figure, 180.2 minutes, came from an earlier
+session's CI run at four runs at a time (commit 066727d) on a faster machine. The hold runs'
+400 update cycles hold four fifths of the solver's points, because every pump pulse needs about
+40 steps of its own (Design failures, Hold on the extracted core over the CI time budget).
 
 ## Getting started
 
