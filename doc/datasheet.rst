@@ -394,13 +394,14 @@ These items stand open in ``signoff/pending``:
      - What is open
    * - ``offset_difference``
      - At ff_cold sample 8 the hold bench left the two comparators 0.917 mV apart, over the
-       0.7 mV limit. At ff_cold comparator A settles about 0.44 mV off in four of ten samples, and
-       the cause is not found yet.
+       0.7 mV limit (extracted core). At ff_cold comparator A settles about 0.44 mV off in four of
+       ten samples, and the cause is not found yet.
    * - ``short_kick_full_scale``
      - In the last few codes at ss_cold the calibrating firing sees a kick of about 0.188 mV plus
        the short's residue, which depends on where the input falls within its LSB. The bias is
-       estimated at up to about 0.22 mV against the 0.2 mV of short_kick (Design review, R6-1
-       and R9-1), so a DC input held there calibrates each comparator about 0.2 mV off, inside
+       estimated at up to about 0.22 mV against the 0.2 mV of short_kick (extracted core,
+       converter decks with levels near both ends at ss_cold, 2026-12-25 02:21 to 02:34 UTC and
+       02:45 to 03:01 UTC; Design review, R6-1 and R9-1), so a DC input held there calibrates each comparator about 0.2 mV off, inside
        the 0.5 mV of residual_offset.
    * - ``switching_stress``
      - With 100 ps edges at ff_cold, about 90 core devices see up to 2.047 V at switching edges,

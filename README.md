@@ -32,10 +32,12 @@ corner for the routed controller's rise-to-fall skews of 9 to 81 ps, and their k
 lag holds for skews up to about 100 ps, and the controller's own edges must stay within that
 (Design failures, Comparator clocks gated by each other; Design review, R8-5). The kick left grows
 toward the ends of the range. The convert bench's eight levels span +-1.16 V, codes 5 to 9 from
-either end, where row short_kick reads at most 0.187 mV at ss_cold. At codes 1 and 2 the kick alone
-reads about 0.188 mV there, and with the short's residue at its worst place within the LSB the
-calibrating bias is estimated at about 0.22 mV, over the row's 0.2 mV. That stays an open item
-(`short_kick_full_scale`, Design review R6-1 and R9-1).
+either end, where row short_kick reads at most 0.187 mV at ss_cold (extracted core, CI run of
+2026-12-25 04:51 UTC at commit a10f959). At codes 1 and 2 the kick alone reads about 0.188 mV
+there, and with the short's residue at its worst place within the LSB the calibrating bias is
+estimated at about 0.22 mV, over the row's 0.2 mV (extracted core, converter decks with levels near
+both ends at ss_cold, 2026-12-25 02:21 to 02:34 UTC and 02:45 to 03:01 UTC). That stays an open
+item (`short_kick_full_scale`, Design review R6-1 and R9-1).
 
 ## Block diagram
 
