@@ -73,7 +73,8 @@ Pins
      - 1.2 V DAC reference, from a source of at most 10 ohm
    * - vin_p, vin_n
      - analog input
-     - 2.4 Vpp differential full scale, 0.9 V common mode
+     - 2.4 Vpp differential full scale, 0.9 V common mode, each driven from a source of at most
+       50 ohm
    * - clk
      - input
      - 65 MHz bit clock, 50 % duty
@@ -166,12 +167,14 @@ Over range
    plate difference of more than a few LSB before the calibrating firing. The skipped update does
    not count toward the 80 coarse updates. While the input stays over range no update is made,
    and each comparator's offset drifts with the leakage of its calibration nodes. A comparator
-   balanced against a 35 mV raw offset drifts at most 0.026 mV in 1 ms at the five corners (row
-   overrange_drift, extracted core). The drift grows faster than the time: at ff_hot it is
-   0.088 mV after 10 ms, 1.1 mV after 100 ms and 25 mV after 1 s (drift deck lengthened,
-   2026-12-25 00:12 UTC, commit 9e4c996). When the input returns, the offset recovers at one fine
-   step per 400 ns, about 0.03 mV at that balance, so 100 ms of over-range is taken back in about
-   12 us and 1 s in about 0.3 ms, with codes up to 11 LSB off meanwhile (Design review, R8-2).
+   with nominal devices balanced against a 35 mV raw offset drifts at most 0.026 mV in 1 ms at the
+   five corners (row overrange_drift, extracted core). With device mismatch its two calibration
+   nodes leak unequally, and at ff_hot the drift in 1 ms exceeds the row's 0.1 mV. The drift
+   grows faster than the time: at ff_hot it is 0.088 mV after 10 ms, 1.1 mV after 100 ms and
+   25 mV after 1 s (drift deck lengthened, 2026-12-25 00:12 UTC, commit 9e4c996). When the input
+   returns, the offset recovers at one fine step per 400 ns, about 0.03 mV at that balance, so for
+   nominal devices 100 ms of over-range is taken back in about 12 us and 1 s in about 0.3 ms, with
+   codes up to 11 LSB off meanwhile (Design review, R8-2).
 
 Full scale
    Top-plate sampling divides every DAC step by 1 + Cp/Carray, so the codes grow by the gain

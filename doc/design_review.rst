@@ -838,3 +838,22 @@ was run.
      - DR3 and R6-1 are rewritten with the levels at +-1.16 V, the model agreement at every
        corner, the changes credited together, and the kick and residue apart.
      - Not covered. No check reads the documents.
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The drift bench at ff_hot with mismatch read 0.147 mV in 1 ms, and the whole scola_analog
+       at ss_hot gave 60.2 dB SFDR through 500 ohm.
+     - misleads
+     - Documents state nominal-device drift and 50 ohm sources.
+     - Not covered.

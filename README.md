@@ -15,15 +15,17 @@ plates can be left too far apart for the short to settle before the calibrating 
 controller therefore moves no pump after a conversion at code 0 or 1023. The comparator still fires
 on the shorted plates and its decision is dropped, and the skipped update does not count toward
 the 80 coarse updates after reset (Design review, R5-1). While the input stays over range, each
-comparator's offset drifts with the leakage of its calibration nodes. For a comparator calibrated
-against a 35 mV raw offset, the drift bench reads at most 0.026 mV in 1 ms at the five corners
-(2026-12-24 23:30 UTC, commit 731aa84), against 0.78 mV at ff_hot with the earlier low-Vt reset
-switches (Design review, R6-2). The drift grows faster than the time: at ff_hot the same deck read
-0.088 mV after 10 ms, 1.1 mV after 100 ms and 25 mV after 1 s (2026-12-25 00:12 UTC, commit
-9e4c996). After the input returns, each update moves the offset back by one fine step, one update
-every 400 ns. The hold bench on the extracted core reads that step as 0.05 to 0.10 mV near balance
-and about 0.03 mV at the balance of a 35 mV raw offset, so 100 ms of over-range is recovered in
-about 12 us and 1 s in about 0.3 ms (Design review, R8-2).
+comparator's offset drifts with the leakage of its calibration nodes. A comparator with nominal
+devices balanced against a 35 mV raw offset drifts at most 0.026 mV in 1 ms at the five corners
+(drift bench, 2026-12-24 23:30 UTC, commit 731aa84), against 0.78 mV at ff_hot with the earlier
+low-Vt reset switches (Design review, R6-2). With device mismatch its two calibration nodes leak
+unequally, and at ff_hot the drift in 1 ms exceeds the 0.1 mV of row overrange_drift. The drift
+grows faster than the time: at ff_hot the same deck read 0.088 mV after 10 ms, 1.1 mV after 100 ms
+and 25 mV after 1 s (2026-12-25 00:12 UTC, commit 9e4c996). After the input returns, each update
+moves the offset back by one fine step, one update every 400 ns. The hold bench on the extracted
+core reads that step as 0.05 to 0.10 mV near balance and about 0.03 mV at the balance of a 35 mV
+raw offset, so for nominal devices 100 ms of over-range is recovered in about 12 us and 1 s in
+about 0.3 ms (Design review, R8-2).
 
 The calibrating firing on the shorted plates is where one comparator's clock rises as the other's
 falls, and each edge kicks the top plates. The clock driver gates each comparator clock low by the
@@ -71,7 +73,7 @@ vin_n -> [bootstrap_switch] -> top_n -+-    comparator B + pump B     |
 | avdd, dvdd | supply | 1.71 to 1.89 V; dvdd feeds the controller and its clock drivers |
 | vss | ground | common ground |
 | vref | input | 1.2 V DAC reference |
-| vin_p, vin_n | analog input | 2.4 Vpp differential full scale, 0.9 V common mode |
+| vin_p, vin_n | analog input | 2.4 Vpp differential full scale, 0.9 V common mode, each driven from a source of at most 50 ohm |
 | clk | input | 65 MHz bit clock, 50% duty |
 | rst_n | input | active-low reset, asserted asynchronously, released on clk |
 | data[9:0] | output | offset-binary code, 512 at zero input |
