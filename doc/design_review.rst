@@ -852,8 +852,8 @@ Findings after the reviews
      - Fix
      - Covered by
    * - F1
-     - The drift bench at ff_hot with mismatch read 0.147 mV in 1 ms, and the whole scola_analog
-       at ss_hot gave 60.2 dB SFDR through 500 ohm.
+     - At ff_hot one of two mismatch samples drifted 0.147 mV in 1 ms (drift bench), and
+       scola_analog at ss_hot gave 60.2 dB SFDR through 500 ohm.
      - misleads
      - Documents state nominal-device drift and 50 ohm sources.
      - Not covered.
